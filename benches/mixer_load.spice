@@ -1,0 +1,19 @@
+* Passive-mixer load on the four outputs: two nfet_01v8 switches on each
+* output, sources and drains held at 0.45 V through 50 ohm.
+
+.subckt mixer_load lo_ip lo_in lo_qp lo_qn vss
+vcm cm vss dc 0.45
+xmip lo_ip cm vss mixer_pair
+xmin lo_in cm vss mixer_pair
+xmqp lo_qp cm vss mixer_pair
+xmqn lo_qn cm vss mixer_pair
+.ends mixer_load
+
+.subckt mixer_pair gate cm vss
+r1s cm s1 50
+r1d cm d1 50
+xm1 d1 gate s1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+r2s cm s2 50
+r2d cm d2 50
+xm2 d2 gate s2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends mixer_pair

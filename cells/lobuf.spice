@@ -1,0 +1,24 @@
+* Output buffers: four PMOS source followers from the integrator outputs to
+* the mixer gates, each in its own n-well tied to its source (no body effect).
+
+.subckt lobuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn
+
+* CURRENT SOURCES
+* ibuf sinks 100 uA from the diode. Each source is five diodes wide, 500 uA.
+* L 0.5 um keeps the output resistance up while the follower swings by 0.8 V.
+xpd ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsip lo_ip ibuf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=12.32 ps=12.32
+xpsin lo_in ibuf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=12.32 ps=12.32
+xpsqp lo_qp ibuf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=12.32 ps=12.32
+xpsqn lo_qn ibuf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=12.32 ps=12.32
+
+* FOLLOWERS
+* gm near 4 mS at 500 uA, eighty times the admittance of the two mixer gates
+* at 400 MHz, so the buffer adds little phase. The input adds only Cgd and a
+* bootstrapped Cgs to the integrator node.
+xfip vss ip lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+xfin vss in lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+xfqp vss qp lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+xfqn vss qn lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+
+.ends lobuf
