@@ -7,9 +7,9 @@
 * told apart by its supply, the only corner setting that reaches a deck:
 * 1.62 V is ss_cold, 1.98 V ff_hot, anything else typical.
 .param ftarget = {hi > 0.5 ? 300e6 : 75e6}
-.param vstart_tt = {hi > 0.5 ? 0.515 : 0.51}
-.param vstart_ss = {hi > 0.5 ? 0.56 : 0.555}
-.param vstart_ff = {hi > 0.5 ? 0.47 : 0.465}
+.param vstart_tt = {hi > 0.5 ? 0.516 : 0.512}
+.param vstart_ss = {hi > 0.5 ? 0.577 : 0.585}
+.param vstart_ff = {hi > 0.5 ? 0.45 : 0.446}
 .param vstart = {vdd < 1.7 ? vstart_ss : (vdd > 1.9 ? vstart_ff : vstart_tt)}
 .csparam ftarget = {ftarget}
 .csparam vstart = {vstart}
