@@ -14,6 +14,6 @@ Per-width columns are per um of gate width. The inverter table gives gm = gmn + 
 
 ## How the core is sized
 
-The integrator runs at f = gm / (2 pi C) with C the whole node. With a + b = 1.4 the node holds 3.4 inverters of gate and drain besides the bank, the follower and the clamp, so the unit inverter's f_self sets an upper bound near 1.7 GHz at ss_cold and vgm 1.35 V. The top of the range is therefore sized at ss_cold. The fixed bank was chosen so that the whole high-range node puts ss_cold at about 480 MHz, against 400 MHz required, and the threshold sum at ff_hot (about 0.57 V by the model's vth at VDS 0.675 V) keeps vgm 0.5 V near threshold, so the bottom of the range stays far under 200 MHz.
+The integrator runs at f = gm / (2 pi C) with C the whole node. With a + b = 1.4 the node holds 3.4 inverters of gate and drain besides the bank, the follower and the clamp, so a core with no bank runs at roughly 2/3.4 of the unit inverter's f_self, which is 3.96 GHz at ss_cold and vgm 1.35 V. The top of the range is therefore sized at ss_cold. The fixed bank was chosen so that the whole high-range node puts ss_cold at about 480 MHz, against 400 MHz required, and the threshold sum at ff_hot (about 0.57 V by the model's vth at VDS 0.675 V) keeps vgm 0.5 V near threshold, so the bottom of the range stays far under 200 MHz.
 
 The unit inverter's width is set by matching, not speed: gm/ID near 6 at the 300 MHz point turns a threshold sigma of 1.4 mV (nfet 16 x 0.35 um) and 2.4 mV (pfet 20 x 0.35 um) into about 1.4 % of current.
