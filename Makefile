@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all tables typical test check clean
+.PHONY: all tables typical test check review clean
 
 all: tables
 
@@ -27,3 +27,13 @@ check: tables test
 
 clean:
 	rm -rf build
+
+# REVIEW RUNS
+# Run once outside CI; results are recorded in doc/design_review.rst.
+review:
+	$(PYTHON) review/cm_kick.py ss_cold --vgm 1.35 --period-ns 2.2
+	$(PYTHON) review/cm_kick.py ss_cold --vgm 0.9 --period-ns 20
+	$(PYTHON) review/cm_kick.py ff_hot --vgm 1.35 --period-ns 1.5
+	$(PYTHON) review/cm_kick.py ff_hot --vgm 0.5 --period-ns 32
+	signoff sim signoff/qosc.toml tune --corner tt --at vctrl=0.675
+	signoff sim signoff/qosc.toml tune --corner ss_cold --at vctrl=0.675
