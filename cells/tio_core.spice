@@ -10,8 +10,8 @@
 * INTEGRATORS
 xgmi qp qn ip in vgm vss gm_nauta
 xgmq in ip qp qn vgm vss gm_nauta
-xbanki ip in hib vgm vss cap_bank
-xbankq qp qn hib vgm vss cap_bank
+xbanki ip in hid hib vdd vss cap_bank
+xbankq qp qn hid hib vdd vss cap_bank
 
 * ENABLE CLAMP
 * Holds ip at vss while en is low, against 2.4 unit pfets from vgm (about
@@ -24,10 +24,13 @@ xclqn qn vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=
 
 * ENABLE AND RANGE INVERTERS
 * hib drives 200 um of switch gate (about 0.4 pF), so it settles in a few ns.
+* hid, hi buffered again, closes the off-state gates of the banks.
 xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnhi hib hi vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xphi hib hi vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xnhd hid hib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xphd hid hib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VGM DECOUPLING
 * 10 pF in four plates beside the transconductors
