@@ -9,6 +9,8 @@
 * outputs held at their common-mode level. This is an estimate, not a
 * simulation of the running oscillator's noise.
 
+* vctrl for 300 MHz at tt. At the other corners the source runs elsewhere
+* and the estimate is referred to 300 MHz by 20 log(300 MHz / f0).
 .param vctrl300 = 0.516
 
 * RUNNING SOURCE (amplitude, charge swing, frequency)

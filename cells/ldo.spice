@@ -2,8 +2,8 @@
 
 * PMOS BIAS
 * ildo sinks 20 uA from this diode. The lvt current sources run at L = 1 um
-* and 0.66 uA per um, gm/ID 12 to 14, which keeps the tail within its 0.19 V
-* at vctrl 0.675 V and ss_cold.
+* and 0.66 uA per um, gm/ID 12 to 14. The tail keeps 0.23 V across it at
+* vctrl 0.675 V and ss_cold, 1.62 V.
 xpbias ildo ildo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74
 xtail tail ildo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=63.48 ps=63.48  ; 40 uA
 
