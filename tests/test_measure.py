@@ -9,7 +9,7 @@ import pytest
 
 import make_cases
 from conftest import ROOT
-from qosc.measure import (MeasureError, cycle_window, figures, quadrature, read_enable,
+from qosc.measure import (MeasureError, cycle_window, drift, figures, quadrature, read_enable,
                           read_wave, startup_cycles, tone)
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -364,3 +364,23 @@ def test_cli_refuses_reversed_supply_current(write_case):
 
 def test_cli_refuses_without_run_folder():
     assert_refused(run_cli("quad", None, SIGNOFF_HI="0"))
+
+
+def test_vgm_ripple_is_not_drift():
+    # 5 mV of ripple at twice the oscillation, on an uneven time axis
+    freq, cycles = 300e6, 20
+    steps = np.random.default_rng(7).uniform(0.3, 1.7, 40 * 200) / (200 * freq)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    vgm = 1.0 + 0.005 * np.sin(2 * np.pi * 2 * freq * t + 0.3)
+    t0, t1 = 5 / freq, (5 + cycles) / freq
+    assert drift(t, vgm, t0, t1, cycles) < 2e-5
+
+
+def test_vgm_drift_both_directions():
+    freq, cycles = 75e6, 20
+    t = np.linspace(0, 40 / freq, 40 * 200 + 1)
+    t0, t1 = 10 / freq, (10 + cycles) / freq
+    rising = drift(t, 1.0 + 1e4 * t, t0, t1, cycles)
+    falling = drift(t, 1.0 - 1e4 * t, t0, t1, cycles)
+    assert rising == pytest.approx(1e4 * (t1 - t0) * (cycles - 1) / cycles, rel=1e-6)
+    assert falling == pytest.approx(rising, rel=1e-9)
