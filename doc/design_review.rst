@@ -25,9 +25,10 @@ named.
      - high
      - Top sized at ss_cold by cutting bank capacitance. The fixed bank is
        0.42 pF a side, the whole high-range node about 0.73 pF.
-     - Rows ``high_range_top``, ``low_range_top`` (tune). Run once:
-       ``signoff sim signoff/qosc.toml tune --corner ss_cold`` gave 459.1 MHz
-       (hi 1) and 113.2 MHz (hi 0) at vctrl 0.675 V.
+     - Rows ``high_range_top``, ``low_range_top`` (tune). ``make review``
+       runs ``signoff sim signoff/qosc.toml tune --corner ss_cold
+       --at vctrl=0.675``. The same points in the last whole run gave
+       450.4 MHz (hi 1) and 113.1 MHz (hi 0).
    * - DR2
      - A switched part of four times the high-range capacitance gives a ratio
        of 5, and 4:1 on the MIM alone becomes 4.23 at cap high.
@@ -35,8 +36,10 @@ named.
      - Switched part is three times the whole high-range node, parasitics
        included (2.2 pF a side).
      - Run once: ``signoff sim signoff/qosc.toml tune --corner tt
-       --at vctrl=0.675`` gave 543.3 and 142.4 MHz, a ratio of 3.82 at
-       typical. At ss_cold the ratio is 4.05 (DR1 run).
+       --at vctrl=0.675`` gave 533.9 and 142.3 MHz, a ratio of 3.75 at
+       typical, against 4.0 planned. At ss_cold (cap high) the ratio is 3.98.
+       The low range still covers 50 to 100 MHz at every corner, so the
+       switched part was left as it is for this cut.
    * - DR3
      - Lightest regulator load (ss_cold, res high, vctrl 0.25 V) is about
        5 uA, so the pass device is in weak inversion and the phase margin is
@@ -68,10 +71,10 @@ named.
      - medium
      - a = 0.35 and b = 1.05 (a + b = 1.4, b - a = 0.7).
      - Run once: ``make review`` kicks all four outputs with 200 uA for 2 ns
-       while running. The common mode moved by 69 mV (ss_cold, vgm 1.35 V),
-       75 mV (ss_cold, 0.9 V), 37 mV (ff_hot, 1.35 V) and 172 mV (ff_hot,
-       0.5 V), and returned to within 0.2 mV in 40 cycles in each case, with
-       the oscillation running on.
+       while running (vgm from an ideal source, hi 1). The common mode moved
+       by 70 mV (ss_cold, vgm 1.35 V), 74 mV (ss_cold, 0.9 V), 37 mV
+       (ff_hot, 1.35 V) and 136 mV (ff_hot, 0.5 V), and returned to within
+       0.3 mV in 40 cycles in each case, with the oscillation running on.
    * - DR7
      - Switch loss budgeted at 100 MHz, but the low range reaches far higher
        at ff_hot.
@@ -105,5 +108,5 @@ named.
        the secant step on ln f until it is within 0.4 %, up to six runs, and
        prints ``freq_err_pct``.
      - Project row ``quad_on_frequency`` (within 2 % of 75 or 300 MHz at
-       every corner). At ss_cold, hi 1, the search went from 0.56 V to
-       0.577 V and ended 0.16 % from 300 MHz.
+       every corner). In the last whole run the worst run ended 0.21 % from
+       its target (tt, hi 1).

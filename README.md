@@ -19,7 +19,29 @@ coupledint-iq is a quadrature sinusoid source for SKY130 at 1.8 V. It feeds the 
 
 Every figure is from the whole circuit on transistors (schematic, with junction areas and estimated wire loads), loaded by the passive-mixer gates, and measured by `qosc/measure.py`. None is from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+All figures below come from one whole `signoff run signoff/qosc.toml` (the run of `make check`), on the schematic. The worst case over the corners, or over the 20 mismatch samples where the row has them, is given with where it fell.
+
+| Figure | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| Quadrature phase error, 20 mismatch samples | at most 1.5 deg | 0.58 deg | tt, 75 MHz | quad, schematic, mismatch |
+| Amplitude imbalance, 20 mismatch samples | at most 3 % | 1.30 % | tt, 75 MHz | quad, schematic, mismatch |
+| Phase error, nominal devices, every corner | at most 1.5 deg | 0.0001 deg | ff_hot, 300 MHz | quad, schematic, corners |
+| Low range, frequency at vctrl 0.25 V | at most 50 MHz | 7.35 MHz | ff_hot | tune, schematic, corners |
+| Low range, frequency at vctrl 0.675 V | at least 100 MHz | 113.1 MHz | ss_cold | tune, schematic, corners |
+| High range, frequency at vctrl 0.25 V | at most 200 MHz | 28.5 MHz | ff_hot | tune, schematic, corners |
+| High range, frequency at vctrl 0.675 V | at least 400 MHz | 450.4 MHz | ss_cold | tune, schematic, corners |
+| Differential amplitude at the mixer gates | at least 150 mV | 158 mV | ff_hot, low range, vctrl 0.25 V | tune, schematic, corners |
+| Start-up to 90 % of final amplitude | at most 40 cycles | under 1 cycle | every point | tune, schematic, corners |
+| Power at the top of the high range | at most 18 mW | 10.3 mW | tt | tune, schematic, typical |
+| Regulator phase margin, worse of en high and low | at least 45 deg | 69.4 deg | ff_hot, vctrl 0.25 V | ldo_loop, schematic, corners |
+| Regulator gain margin, worse of en high and low | at least 10 dB | 15.9 dB | ss_cold, vctrl 0.25 V | ldo_loop, schematic, corners |
+| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -105.3 dBc/Hz | ff_hot | pnoise, schematic, corners |
+| Model against transistors at each range's centre | at most 5 % | not built | | pending |
+| Tuning gain spread across the high range (stretch, model) | at most 30 % | not built | | pending |
+
+The specification binds its rows on the extracted core. The core is not drawn yet, so these figures are from the schematic only, and the layout stands in `signoff/pending`.
+
+Start-up reads under one cycle because the enable clamp releases the loop from a full-swing state. The smallest amplitude, 158 mV at ff_hot at the bottom of the low range, has the least margin of any row.
 
 Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
