@@ -66,7 +66,7 @@ make typical     # whole source at typical: 75 and 300 MHz, frequency, phase err
 make check       # sizing tables, pytest, then signoff run on signoff/qosc.toml and the pending list
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt` and runs `make check`. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+`bash .ci/run` installs the Python packages of `requirements.txt` and runs `make check`. On a clean clone with an empty HOME it took 318 s of wall time on 8 cores and ended in SIGNOFF OPEN, with the pytest run at 66 passed (the last run before this figure was written in). `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
 ## Layout of the repository
 
