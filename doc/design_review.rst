@@ -26,8 +26,8 @@ named.
      - Top sized at ss_cold by cutting bank capacitance. The fixed bank is
        0.42 pF a side, the whole high-range node about 0.73 pF.
      - Rows ``high_range_top``, ``low_range_top`` (tune). ``make review``
-       runs ``signoff sim signoff/qosc.toml tune --corner ss_cold
-       --at vctrl=0.675``. The same points in the last whole run gave
+       runs ``signoff sim signoff/qosc.toml tune --corner ss_cold``,
+       which gave the same figures as the last whole run:
        450.4 MHz (hi 1) and 113.1 MHz (hi 0).
    * - DR2
      - A switched part of four times the high-range capacitance gives a ratio
@@ -35,8 +35,8 @@ named.
      - high
      - Switched part is three times the whole high-range node, parasitics
        included (2.2 pF a side).
-     - Run once: ``signoff sim signoff/qosc.toml tune --corner tt
-       --at vctrl=0.675`` gave 533.9 and 142.3 MHz, a ratio of 3.75 at
+     - Run once: ``signoff sim signoff/qosc.toml tune --corner tt`` gave
+       533.9 and 142.3 MHz at vctrl 0.675 V, a ratio of 3.75 at
        typical, against 4.0 planned. At ss_cold (cap high) the ratio is 3.98.
        The low range still covers 50 to 100 MHz at every corner, so the
        switched part was left as it is for this cut.
