@@ -1,15 +1,25 @@
 PYTHON ?= python3
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low_vdd
 
-.PHONY: all tables typical test check review clean
+.PHONY: all tables layout layout-png typical test check review clean
 
-all: tables
+all: tables layout
 
 # SIZING TABLES
 tables: $(foreach corner,$(CORNERS),build/tables/$(corner)/summary.txt)
 
 build/tables/%/summary.txt: sizing/tables.py
 	$(PYTHON) sizing/tables.py $* --out build/tables
+
+# LAYOUT
+# The GDS is built from its script and never committed.
+layout: build/gds/tio_core.gds
+
+build/gds/tio_core.gds: $(wildcard layout/*.py)
+	$(PYTHON) layout/tio_core.py --out $@
+
+layout-png: build/gds/tio_core.gds
+	$$PYTHON_EXE doc/layout_png.py
 
 # MAIN JOB
 # Whole source at the typical corner, 75 and 300 MHz, nominal devices
@@ -20,8 +30,11 @@ typical:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: tables test
-	signoff run signoff/qosc.toml; status=$$?; \
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: tables test layout
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

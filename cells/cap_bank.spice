@@ -1,20 +1,61 @@
-* Capacitor bank of one integrator: a fixed half on each output, and a switched
-* half three times the full high-range node capacitance for the low range.
-* cap_mim_m3_1 is 2 fF/um2 on (w + 0.15)(l + 0.15) um.
+* Capacitor bank of one integrator: a fixed part on each output, and a switched
+* part three times the whole high-range node for the low range. Every part is
+* made of one unit, a 7 um by 7 um cap_mim_m3_1 of about 0.1 pF, repeated as it
+* is drawn in the common-centroid array, so fringe and wiring keep the ratio
+* of the areas.
 
 .subckt cap_bank outp outn hi hib vdd vss
 
 * FIXED PART (high range)
-* 0.42 pF a side. With the transconductors, followers, clamp and wires the
-* node holds about 0.73 pF, which puts the top of the high range near 460 MHz
-* at ss_cold, cut from bank capacitance rather than bought with current.
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
-xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
+* Three units, 0.31 pF a side. With the transconductors, followers, clamp and
+* wires the node holds about 0.62 pF, which puts the top of the high range
+* near 480 MHz at ss_hot, the slower of the two slow corners at vgm 1.35 V.
+xcfp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcfn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCHED PART (low range)
-* 2.2 pF a side, three times the high-range node including the off switch.
-xcsp outp botp sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-xcsn outn botn sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* Eighteen units, 1.84 pF a side, three times the high-range node with the
+* off switch included.
+xcsp1 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp2 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp3 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp4 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp5 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp6 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp7 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp8 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp9 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp10 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp11 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp12 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp13 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp14 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp15 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp16 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp17 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsp18 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn1 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn2 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn3 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn4 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn5 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn6 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn7 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn8 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn9 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn10 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn11 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn12 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn13 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn14 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn15 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn16 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn17 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn18 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCHES
 * 100 um gives 8.2 ohm on at tt (8.4 at ss_cold); R_on omega C stays under

@@ -9,10 +9,10 @@
 * lvt devices at 10 uA/um keep the diode near 0.8 V source-gate at ss_cold,
 * so the bias mirror's drain stays in saturation at 1.62 V.
 xpd ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xpsip lo_ip ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=15.8 ps=15.8
-xpsin lo_in ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=15.8 ps=15.8
-xpsqp lo_qp ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=15.8 ps=15.8
-xpsqn lo_qn ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=15.8 ps=15.8
+xpsip lo_ip ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xpsin lo_in ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xpsqp lo_qp ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+xpsqn lo_qn ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 
 * FOLLOWERS
 * gm near 4 mS at 500 uA, eighty times the admittance of the two mixer gates

@@ -9,11 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = {  # name: (process section, vdd, temperature)
-    "tt": ("tt", 1.8, 27),
-    "ss_cold": ("ss", 1.62, -40),
-    "ff_hot": ("ff", 1.98, 85),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from qosc.corners import corners  # noqa: E402
+
+CORNERS = corners()
 
 # DEVICES
 # name: (model, channel type, L um, sweep end in V, vds in V)
