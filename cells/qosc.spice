@@ -1,6 +1,6 @@
 * Top level of the quadrature source. It only wires the blocks and adds the
-* estimated wire loads. The core group goes once the core is drawn; the
-* inter-block group stays.
+* estimated wire loads between them. The core's own wiring comes from its
+* extracted layout.
 
 .subckt qosc vdd vss iref vctrl en hi lo_ip lo_in lo_qp lo_qn
 
@@ -9,14 +9,6 @@ xbias vdd vss iref vbn ildo ibuf bias
 xldo vdd vss vctrl vgm vgm vbn ildo ldo
 xcore vgm vss vdd en hi ip in qp qn tio_core
 xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn lobuf
-
-* WIRE LOADS INSIDE THE CORE
-* 0.2 fF/um of metal 2 on about 60 um for each integrator output, 2 fF on
-* the supply rail of the transconductors
-cwip ip vss 12f
-cwin in vss 12f
-cwqp qp vss 12f
-cwqn qn vss 12f
 
 * WIRE LOADS BETWEEN BLOCKS
 * Core to buffers about 40 um, buffers to the mixer about 100 um, regulator
