@@ -48,5 +48,15 @@ review:
 	$(PYTHON) review/cm_kick.py ss_cold --vgm 0.9 --period-ns 20
 	$(PYTHON) review/cm_kick.py ff_hot --vgm 1.35 --period-ns 1.5
 	$(PYTHON) review/cm_kick.py ff_hot --vgm 0.5 --period-ns 32
-	signoff sim signoff/qosc.toml tune --corner tt
-	signoff sim signoff/qosc.toml tune --corner ss_cold
+	signoff sim signoff/qosc.toml tune --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low_vdd
+	signoff sim signoff/qosc.toml ldo_loop --corner ss_cold --at vctrl=0.675
+	signoff sim signoff/qosc.toml quad --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low_vdd --samples 0
+	$(PYTHON) review/switch_ron.py tt ff_hot ff_hot_low_vdd ff_cold_low_vdd
+
+# Corners beyond the locked five, from review/crossings.toml: tune at both ends
+# of both ranges (core and buffers), ldo_loop at both ends (regulator and bias)
+CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ss_cold_high_vdd,ff_hot_rc_high,ff_hot_low_vdd_rc_high,ff_cold_low_vdd
+CROSSINGS_OUT ?= build/crossings
+crossings:
+	signoff sim review/crossings.toml tune --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/tune -j 2
+	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/ldo_loop -j 2

@@ -3,21 +3,38 @@
 .include $ROOT/benches/mixer_load.spice
 
 * TARGET AND FIRST GUESS
-* Starting control voltages come from tune runs at each corner. The corner is
-* told apart by its supply, the only corner setting that reaches a deck:
-* 1.62 V is ss_cold, 1.98 V ff_hot, anything else typical.
+* Starting control voltages come from quad runs of the extracted core at
+* each corner and range.
+* Only the supply, the temperature and hi reach a deck, and three corners
+* share 1.62 V, so the process is read from the kit's own oxide parameter
+* (ss 4.3 nm, tt 4.148 nm, ff 4.0 nm) and the temperature from a probe at the
+* operating point below. Any other corner starts from the typical point.
 .param ftarget = {hi > 0.5 ? 300e6 : 75e6}
-.param vstart_tt = {hi > 0.5 ? 0.516 : 0.512}
-.param vstart_ss = {hi > 0.5 ? 0.577 : 0.585}
-.param vstart_ff = {hi > 0.5 ? 0.45 : 0.446}
-.param vstart = {vdd < 1.7 ? vstart_ss : (vdd > 1.9 ? vstart_ff : vstart_tt)}
+.param proc = {sw_tox_lv_corner > 4.2e-9 ? 1 : (sw_tox_lv_corner < 4.1e-9 ? -1 : 0)}
+.param vstart_tt = {hi > 0.5 ? 0.5063 : 0.4675}
+.param vstart_ss_cold = {hi > 0.5 ? 0.5656 : 0.5416}
+.param vstart_ss_hot = {hi > 0.5 ? 0.5595 : 0.5185}
+.param vstart_ff_hot = {hi > 0.5 ? 0.456 : 0.4027}
+.param vstart_ff_hot_low_vdd = {hi > 0.5 ? 0.4572 : 0.4031}
 .csparam ftarget = {ftarget}
-.csparam vstart = {vstart}
+.csparam proc = {proc}
+.csparam supply = {vdd}
+.csparam vstart_tt = {vstart_tt}
+.csparam vstart_ss_cold = {vstart_ss_cold}
+.csparam vstart_ss_hot = {vstart_ss_hot}
+.csparam vstart_ff_hot = {vstart_ff_hot}
+.csparam vstart_ff_hot_low_vdd = {vstart_ff_hot_low_vdd}
+
+* TEMPERATURE PROBE
+* temper is not allowed in a .param, so a source reads it at the operating
+* point.
+btemp tsense 0 v=temper
+rtemp tsense 0 1meg
 
 * SUPPLIES AND PINS
 vvdd vdd 0 {vdd}
 iiref vdd iref 20u
-vvctrl vctrl_src 0 {vstart}
+vvctrl vctrl_src 0 {vstart_tt}
 rvctrl vctrl_src vctrl 2k
 vhi hi_src 0 {hi*vdd}
 rhi hi_src hi 200
@@ -30,6 +47,36 @@ xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 .control
 set wr_singlescale
 set wr_vecnames
+
+* CORNER
+* The operating point (en low, clamped) gives the temperature. Its plot is
+* dropped, so that the start point lives in the constant plot that every
+* search step keeps.
+op
+let celsius = v(tsense)
+set celsius = "$&celsius"
+setplot const
+destroy all
+let vstart = vstart_tt
+set corner = tt
+if proc > 0.5
+  let vstart = vstart_ss_hot
+  set corner = ss_hot
+  if $celsius < 0
+    let vstart = vstart_ss_cold
+    set corner = ss_cold
+  end
+end
+if proc < -0.5
+  let vstart = vstart_ff_hot
+  set corner = ff_hot
+  if supply < 1.8
+    let vstart = vstart_ff_hot_low_vdd
+    set corner = ff_hot_low_vdd
+  end
+end
+echo "quad: start point of $corner, $&vstart V ($celsius C, $&supply V)"
+
 let ten = 20.05e-9
 let tstop = ten + 0.5e-6 + 30 / ftarget
 let tstep = 1 / (ftarget * 200)
@@ -37,9 +84,10 @@ let tfrom = tstop - 12 / ftarget
 
 * SECANT SEARCH ON LOG FREQUENCY
 * Each run is a full measured run, so the last one is kept. The first step
-* takes the typical slope, 5.8 per volt of vctrl in ln f.
+* takes 6 per volt of vctrl in ln f. With the extracted core the slope at tt
+* is 5.3 (300 MHz) and 6.9 (75 MHz), and 4.1 to 7.2 over the corners.
 let vc = vstart
-let slope = 5.8
+let slope = 6
 let vprev = -1
 let lnprev = 0
 let step = 0

@@ -7,19 +7,24 @@
 .subckt cap_bank outp outn hi hib vdd vss
 
 * FIXED PART (high range)
-* Three units, 0.31 pF a side. With the transconductors, followers, clamp and
-* wires the node holds about 0.62 pF, which puts the top of the high range
-* near 480 MHz at ss_hot, the slower of the two slow corners at vgm 1.35 V.
+* Two units, 0.20 pF a side. On the schematic the transconductors,
+* followers, clamp, off switch and wires add about 0.36 pF, and the top of the
+* high range is 557 MHz at ss_hot, the slower slow corner at vgm 1.35 V
+* (632 MHz at ss_cold). Three units gave about 475 MHz there. The drawn core
+* adds about 0.2 pF more (switched bottom plates and output wiring) and runs
+* at 438 MHz at ss_hot.
 xcfp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcfp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcfn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcfn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCHED PART (low range)
-* Eighteen units, 1.84 pF a side, three times the high-range node with the
-* off switch included.
+* Sixteen units, 1.64 pF a side. The device share of the high-range node
+* shrinks at ss_cold, where the inverters run near threshold, so on the
+* schematic the ratio of the two ranges at vctrl 0.675 V is 3.77 at tt, 3.94
+* at ss_hot and 4.14 at ss_cold (cap high). Seventeen units gave 4.35 at
+* ss_cold. The drawn core's heavier high-range node brings it to 3.24 at
+* ss_hot and 3.36 at ss_cold.
 xcsp1 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsp2 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsp3 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -36,8 +41,6 @@ xcsp13 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsp14 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsp15 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsp16 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsp17 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsp18 outp botp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn1 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn2 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn3 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -54,8 +57,6 @@ xcsn13 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn14 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn15 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn16 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsn17 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsn18 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCHES
 * 100 um gives 8.2 ohm on at tt (8.4 at ss_cold); R_on omega C stays under

@@ -5,22 +5,24 @@
 
 * CURRENT SOURCES
 * ibuf sinks 100 uA from the diode. Each source is five diodes wide, 500 uA.
-* L 0.5 um keeps the output resistance up while the follower swings by 0.8 V.
-* lvt devices at 10 uA/um keep the diode near 0.8 V source-gate at ss_cold,
-* so the bias mirror's drain stays in saturation at 1.62 V.
-xpd ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xpsip lo_ip ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
-xpsin lo_in ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
-xpsqp lo_qp ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
-xpsqn lo_qn ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+* At 5 uA/um and L 1 um a source keeps its output resistance with 0.3 V
+* across it, which ff, 85 C, 1.62 V leaves at the bottom of the range. The
+* diode stays near 1.0 V source-gate at ss_cold, so the bias mirror's drain
+* keeps 0.6 V at 1.62 V.
+xpd ibuf ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
+xpsip lo_ip ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=29 pd=111.6 ps=111.6
+xpsin lo_in ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=29 pd=111.6 ps=111.6
+xpsqp lo_qp ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=29 pd=111.6 ps=111.6
+xpsqn lo_qn ibuf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=20 ad=29 as=29 pd=111.6 ps=111.6
 
 * FOLLOWERS
-* gm near 4 mS at 500 uA, eighty times the admittance of the two mixer gates
-* at 400 MHz, so the buffer adds little phase. The input adds only Cgd and a
-* bootstrapped Cgs to the integrator node.
-xfip vss ip lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xfin vss in lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xfqp vss qp lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
-xfqn vss qn lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=11.16 ps=11.16
+* 30 um holds the source-gate voltage near 0.6 V at ff, 85 C, so lo_ip
+* stays about 0.55 V under vdd there, and gives a gain of 0.88 into the
+* mixer gates. The input adds Cgd and an almost bootstrapped Cgs, about
+* 15 fF, to the integrator node.
+xfip vss ip lo_ip lo_ip sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=33.48 ps=33.48
+xfin vss in lo_in lo_in sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=33.48 ps=33.48
+xfqp vss qp lo_qp lo_qp sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=33.48 ps=33.48
+xfqn vss qn lo_qn lo_qn sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=33.48 ps=33.48
 
 .ends lobuf

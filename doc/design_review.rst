@@ -7,7 +7,9 @@ files and ran no simulation. A second reading of the plan against the
 specification added case R1. Each finding below is covered by a row of
 ``signoff/qosc.toml`` or by a run made once outside CI, whose result is given
 with the command that made it. Figures are from the schematic at the corner
-named.
+named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
+``tio_core`` its layout, a schematic figure is repeated by adding
+``--schematic`` to its command.
 
 .. list-table::
    :header-rows: 1
@@ -23,23 +25,26 @@ named.
        (low) at ss_cold, vctrl 0.675 V, where the threshold sum is about
        0.3 V higher.
      - high
-     - Top sized at ss_cold by cutting bank capacitance. The fixed bank is
-       0.42 pF a side, the whole high-range node about 0.73 pF.
-     - Rows ``high_range_top``, ``low_range_top`` (tune). ``make review``
-       runs ``signoff sim signoff/qosc.toml tune --corner ss_cold``,
-       which gave the same figures as the last whole run:
-       450.4 MHz (hi 1) and 113.1 MHz (hi 0).
+     - Top sized at the slow corners by cutting bank capacitance. The
+       present bank is given under R2.
+     - Rows ``high_range_top``, ``low_range_top`` (tune).
+       ``signoff sim signoff/qosc.toml tune --schematic --corner ss_cold
+       --at hi=0,1 --at vctrl=0.675`` gives 632.0 MHz (hi 1) and 152.5 MHz (hi 0).
    * - DR2
      - A switched part of four times the high-range capacitance gives a ratio
        of 5, and 4:1 on the MIM alone becomes 4.23 at cap high.
      - high
      - Switched part is three times the whole high-range node, parasitics
-       included (2.2 pF a side).
-     - Run once: ``signoff sim signoff/qosc.toml tune --corner tt`` gave
-       533.9 and 142.3 MHz at vctrl 0.675 V, a ratio of 3.75 at
-       typical, against 4.0 planned. At ss_cold (cap high) the ratio is 3.98.
-       The low range still covers 50 to 100 MHz at every corner, so the
-       switched part was left as it is for this cut.
+       included (sixteen 7 um units, 1.64 pF a side).
+     - ``signoff sim signoff/qosc.toml tune --schematic --corner C
+       --at hi=0,1 --at vctrl=0.675`` gives ratios of 3.77 (tt, 730.8 and 194.0 MHz),
+       3.94 (ss_hot, 556.8 and 141.5 MHz) and 4.14 (ss_cold, 632.0 and
+       152.5 MHz). The device share of the high-range node is smallest at
+       ss_cold, where the inverters run near threshold, so the ratio peaks
+       there rather than following cap high alone. At ff_hot (cap low) it is
+       3.44 (818.4 and 237.9 MHz). Seventeen units gave 3.95 at tt but
+       4.35 at ss_cold. The extracted core lowers the ratio to 3.24 (ss_hot)
+       and 3.36 (ss_cold), see R2.
    * - DR3
      - Lightest regulator load (ss_cold, res high, vctrl 0.25 V) is about
        5 uA, so the pass device is in weak inversion and the phase margin is
@@ -64,7 +69,9 @@ named.
      - tune lengthens its first run tenfold until two rising edges follow
        enable (up to 0.5 s), then runs 100 cycles at 200 points a cycle.
      - Rows ``low_range_bottom``, ``high_range_bottom``, ``amplitude``,
-       ``startup`` at ss_cold. The run found 26.8 kHz (hi 0) there.
+       ``startup`` at ss_cold. ``signoff sim signoff/qosc.toml tune
+       --schematic --corner ss_cold --at hi=0,1 --at vctrl=0.25`` found
+       36.5 kHz (hi 0) there.
    * - DR6
      - With a = 0.3 and b = 0.4 the common-mode loop of the two integrators
        has a gain above one and latches.
@@ -79,10 +86,16 @@ named.
      - Switch loss budgeted at 100 MHz, but the low range reaches far higher
        at ff_hot.
      - low
-     - Switches sized at the real top of the low range: 8.2 ohm against
-       2.2 pF keeps R_on omega C at 0.019 at 173 MHz, the low range's top at
-       ff_hot. b - a = 0.7 leaves a wide excess over this loss.
-     - Rows ``amplitude``, ``startup`` at ff_hot, hi 0.
+     - Switches sized at the real top of the low range. The smaller bank
+       of R2 raised that top to 237.9 MHz (ff_hot) and 236.7 MHz
+       (ff_hot_low_vdd). ``review/switch_ron.py`` gives R_on of 8.5 and
+       9.5 ohm there, so against 1.42 pF (sixteen units at cap low)
+       R_on omega C is 0.018 and 0.020, at the budget. b - a = 0.7 leaves
+       a wide excess over this loss.
+     - Rows ``amplitude``, ``startup`` at ff_hot, hi 0:
+       ``signoff sim signoff/qosc.toml tune --schematic --corner C
+       --at hi=0,1 --at vctrl=0.25,0.675`` at ff_hot and ff_hot_low_vdd gives 909 and
+       770 mV at vctrl 0.675 V and a start-up of 0 cycles.
    * - DR8
      - A gm with a tanh limit misses the rail-to-rail oscillator by tens of
        percent.
@@ -110,3 +123,170 @@ named.
      - Project row ``quad_on_frequency`` (within 2 % of 75 or 300 MHz at
        every corner). In the last whole run the worst run ended 0.21 % from
        its target (tt, hi 1).
+   * - R2
+     - The top of the range is slowest at ss_hot (ss, 1.62 V, 85 C, cap
+       high), where at vgm 1.35 V the mobility lost outweighs the lower
+       threshold. With 0.42 pF fixed and 2.2 pF switched plates it gave
+       405.0 MHz (hi 1) and 105.4 MHz (hi 0). Repeated 7 um units, three
+       fixed and eighteen switched, gave 473.3 and 123.8 MHz
+       (``signoff sim signoff/qosc.toml tune --corner ss_hot,ff_hot_low_vdd
+       --at hi=0,1 --at vctrl=0.25,0.675``), which leaves too little room
+       for the drawn core's fringe and wiring.
+     - high
+     - Two fixed and sixteen switched units a side (0.20 and 1.64 pF). The
+       high-range node is about 0.56 pF at tt, of which 0.36 pF is devices
+       and wires.
+     - Rows ``high_range_top``, ``low_range_top`` at ss_hot and ss_cold,
+       ``high_range_bottom``, ``low_range_bottom`` at ff_hot.
+       ``signoff sim signoff/qosc.toml tune --schematic --corner C
+       --at hi=0,1 --at vctrl=0.675`` gives 556.8 and 141.5 MHz at ss_hot and
+       632.0 and 152.5 MHz at ss_cold. ``signoff sim signoff/qosc.toml tune
+       --schematic --corner ff_hot --at hi=0,1 --at vctrl=0.25,0.675`` gives
+       39.95 MHz (hi 1) and 10.25 MHz (hi 0) at vctrl 0.25 V. With the
+       extracted core the same command without ``--schematic`` gives
+       438.5 and 135.3 MHz at ss_hot and 488.6 and 145.5 MHz at ss_cold. The
+       drawn core adds about 0.2 pF to each high-range node (see Crossings),
+       not the few percent allowed for, so the high range keeps 9.6 % over
+       400 MHz at ss_hot instead of the 15 % aimed at. The array is drawn
+       with these counts, so a change waits for the layout.
+   * - R3
+     - At ff_hot_low_vdd (ff, 1.62 V, 85 C), vctrl 0.25 V the amplitude at
+       the mixer gates was 120.8 mV (hi 0) and 123.8 mV (hi 1) against
+       150 mV. lo_ip rose to within 0.30 V of vdd, the followers' current
+       sources left saturation and the follower gain fell to 0.64.
+     - high
+     - Followers 30 um wide, current sources at 5 uA/um and L 1 um (diode
+       20 um, sources 100 um). See ``doc/failures/lobuf_follower_headroom.md``.
+     - Row ``amplitude`` at ff_hot_low_vdd. ``signoff sim
+       signoff/qosc.toml tune --schematic --corner ff_hot_low_vdd --at hi=0,1
+       --at vctrl=0.25,0.675`` gives 170.0 mV (hi 0) and 175.0 mV (hi 1) at
+       vctrl 0.25 V. Over the five corners and four points of tune the
+       smallest amplitude is that 170.0 mV. Power at tt, hi 1,
+       vctrl 0.675 V is 11.03 mW (``signoff sim signoff/qosc.toml tune
+       --schematic --corner tt --at hi=0,1 --at vctrl=0.675``). ``signoff sim
+       signoff/qosc.toml ldo_loop --corner ss_cold --at vctrl=0.675`` gives
+       0.603 V on the bias mirror's drain.
+   * - R4
+     - quad chose its start point by vdd alone, and ss_cold, ss_hot and
+       ff_hot_low_vdd share 1.62 V.
+     - medium
+     - quad reads the process from the kit's ``sw_tox_lv_corner`` in a
+       ``.param`` and the temperature from a probe at the operating point,
+       and starts each of the five corners and both ranges from its own
+       vctrl, taken from converged quad runs of the extracted core.
+     - Project row ``quad_on_frequency``. With the extracted core
+       ``signoff sim signoff/qosc.toml quad --corner
+       tt,ss_cold,ss_hot,ff_hot,ff_hot_low_vdd --samples 0`` converges in
+       one run at every corner and range, at most 0.022 % from its target
+       (ff_hot_low_vdd, 75 MHz). The start points are 0.4675 and 0.5063 V
+       at tt (75 and 300 MHz) and span 0.4027 (ff_hot, 75 MHz) to 0.5656 V
+       (ss_cold, 300 MHz).
+   * - R5
+     - The followers' current sources had pd = ps = 15.8 um for 50 um in ten
+       fingers, unlike the W + 0.58 nf of every other device.
+     - low
+     - pd = ps = W + 0.58 nf, now 111.6 um for the 100 um sources in twenty
+       fingers.
+     - Read from ``cells/lobuf.spice``.
+
+Crossings
+---------
+
+The locked corners hold slow at 1.62 V and fast at 85 C with the passives
+following the transistors. We also ran the crossings that the specification's
+ranges allow: slow at 1.98 V, fast at -40 C, and the passives against the
+transistors (ss with res and cap low, ff with res and cap high). They are
+listed in ``review/crossings.toml``, which includes ``signoff/qosc.toml`` and
+adds only its own corners, so CI never runs them. ``make crossings`` runs tune
+at both ends of both ranges (core and buffers) and ldo_loop at both ends of
+the control range (regulator and bias) at each of them. The figures below are
+from
+
+.. code-block:: sh
+
+   make crossings CROSSINGS_OUT=build/sizing/crossings2
+
+with the core simulated from its extracted layout and the regulator, bias and
+buffers from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, vdd, temp, res and cap
+     - High range top / bottom (MHz)
+     - Low range top / bottom (MHz)
+     - Ratio of tops
+     - Least amplitude (mV)
+     - Phase / gain margin (deg, dB)
+     - ibuf (V)
+   * - ss_cold_rc_low
+     - ss, 1.62 V, -40 C, low
+     - 533.1 / 0.129
+     - 183.6 / 0.042
+     - 2.90
+     - 324.3
+     - 69.2 / 16.0
+     - 0.603
+   * - ss_hot_rc_low
+     - ss, 1.62 V, 85 C, low
+     - 476.4 / 7.11
+     - 170.1 / 2.40
+     - 2.80
+     - 301.1
+     - 64.3 / 15.9
+     - 0.728
+   * - ss_cold_high_vdd
+     - ss, 1.98 V, -40 C, high
+     - 494.3 / 0.120
+     - 146.2 / 0.034
+     - 3.38
+     - 336.7
+     - 73.0 / 15.3
+     - 0.959
+   * - ff_hot_rc_high
+     - ff, 1.98 V, 85 C, high
+     - 581.4 / 26.93
+     - 180.1 / 7.80
+     - 3.23
+     - 174.5
+     - 73.3 / 17.8
+     - 1.226
+   * - ff_hot_low_vdd_rc_high
+     - ff, 1.62 V, 85 C, high
+     - 574.5 / 26.65
+     - 179.4 / 7.72
+     - 3.20
+     - 168.8
+     - 74.0 / 18.1
+     - 0.870
+   * - ff_cold_low_vdd
+     - ff, 1.62 V, -40 C, low
+     - 742.4 / 2.21
+     - 260.2 / 0.712
+     - 2.85
+     - 255.1
+     - 70.3 / 16.4
+     - 0.746
+
+Tops are at vctrl 0.675 V and bottoms at 0.25 V. Margins are the worse of en
+high and en low and of both ends, and ibuf is the bias mirror's drain at the
+operating point (printed by ldo_loop). Every block works at every crossing
+and every row of tune and ldo_loop is met there, so nothing was mended. The
+least amplitude is at the bottom of the range at fast, hot and 1.62 V, as at
+ff_hot_low_vdd, and the least phase margin at ss_hot_rc_low, vctrl 0.25 V.
+The highest power is 13.9 mW (ff_hot_rc_high, top of the high range), which
+no row limits away from tt. The low range reaches its highest top, 260.2 MHz,
+at ff_cold_low_vdd, where ``review/switch_ron.py ff_cold_low_vdd`` gives an
+R_on of 4.8 ohm, so R_on omega C is 0.011 against 1.42 pF.
+
+The extracted core is much slower in the high range than the schematic. The
+same crossings run on the schematic core before the layout existed
+(``signoff sim review/crossings.toml tune --corner
+ss_cold_rc_low,ss_hot_rc_low,ss_cold_high_vdd,ff_hot_rc_high,ff_hot_low_vdd_rc_high,ff_cold_low_vdd
+--at hi=0,1 --at vctrl=0.25,0.675``) gave high-range tops of 614.8 MHz at ss_hot_rc_low
+and 976.3 MHz at ff_cold_low_vdd, and ratios of 3.42 to 4.18. In the drawn
+core each switched bottom-plate node carries about 116 fF to vss (the sixteen
+met3 plates and their wiring), which the transmission gate puts on the output
+in the high range, and each output gains about 85 fF of its own. The low
+range, where the switch grounds the bottom plates, moves by only 5 %.
