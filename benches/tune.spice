@@ -51,9 +51,10 @@ if period < 0
 end
 
 * MEASURED RUN
-* vgm recovers from the enable step within about 1 us; 60 cycles are then
-* measured at 200 points a cycle.
-let tstop = ten + 1.5e-6 + 70 * period
+* vgm comes back within 1 mV of its final value under 0.1 us after enable,
+* so 0.5 us leaves wide room before 60 cycles are measured at 200 points a
+* cycle. The project row tune_vgm_settled holds every window to it.
+let tstop = ten + 0.5e-6 + 70 * period
 if tstop < ten + 100 * period
   let tstop = ten + 100 * period
 end
