@@ -59,10 +59,10 @@ xcsn15 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn16 outn botn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * SWITCHES
-* 100 um gives 8.2 ohm on at tt (8.4 at ss_cold); R_on omega C stays under
-* 0.02 up to 170 MHz, above the low range's top at ff_hot.
-* The off drain adds about 90 fF to the high-range node, carried in its
-* budget.
+* 100 um gives 7.7 ohm on at tt and 9.5 ohm at ff, 85 C, 1.62 V
+* (review/switch_ron.py), so R_on omega C is at most 0.020 at the low
+* range's real top, near 240 MHz at ff_hot. The off drain adds about 90 fF
+* to the high-range node, carried in its budget.
 xsp botp hib vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=21.6 ps=21.6
 xsn botn hib vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=21.6 ps=21.6
 

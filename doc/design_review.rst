@@ -78,10 +78,11 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - medium
      - a = 0.35 and b = 1.05 (a + b = 1.4, b - a = 0.7).
      - Run once: ``make review`` kicks all four outputs with 200 uA for 2 ns
-       while running (vgm from an ideal source, hi 1). The common mode moved
-       by 70 mV (ss_cold, vgm 1.35 V), 74 mV (ss_cold, 0.9 V), 37 mV
-       (ff_hot, 1.35 V) and 136 mV (ff_hot, 0.5 V), and returned to within
-       0.3 mV in 40 cycles in each case, with the oscillation running on.
+       while running (schematic core with the bank of 2 fixed and 16 switched
+       units, vgm from an ideal source, hi 1). The common mode moved by
+       71.6 mV (ss_cold, vgm 1.35 V), 75.2 mV (ss_cold, 0.9 V), 36.7 mV
+       (ff_hot, 1.35 V) and 174.5 mV (ff_hot, 0.5 V), and returned to within
+       0.07 mV in 40 cycles in each case, with the oscillation running on.
    * - DR7
      - Switch loss budgeted at 100 MHz, but the low range reaches far higher
        at ff_hot.
@@ -188,6 +189,21 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - pd = ps = W + 0.58 nf, now 111.6 um for the 100 um sources in twenty
        fingers.
      - Read from ``cells/lobuf.spice``.
+   * - R6
+     - The drawn core runs the top of the high range at 438.5 MHz at ss_hot,
+       against 556.8 MHz on the schematic, and the ratio of the two ranges
+       falls from 3.94 to 3.24. The bank budget held only the off switch's
+       90 fF on the high-range node, while each switched bottom plate carries
+       about 116 fF of wiring to vss, which the transmission gate hangs on the
+       output in the high range.
+     - medium
+     - None needed for the limits: the top keeps 9.6 % over 400 MHz at ss_hot
+       on the extracted core and the low range still spans 50 to 100 MHz. The
+       next drawing should shorten the bottom-node wiring before the bank is
+       sized again.
+     - Rows ``high_range_top``, ``low_range_top`` on the extracted core. Run:
+       ``signoff run signoff/qosc.toml`` (438.49 MHz at ss_hot hi 1, 135.31
+       MHz at ss_hot hi 0). Note ``doc/failures/core_bottom_plate_load.md``.
 
 Crossings
 ---------

@@ -7,7 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -40), "ff_hot": ("ff", 1.98, 85)}
+sys.path.insert(0, str(ROOT))
+from qosc.corners import corners  # noqa: E402
+
+CORNERS = corners()
 
 DECK = """common-mode kick of the core at {corner}, vgm {vgm} V
 .lib {lib} {section}

@@ -8,8 +8,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = {"tt": ("tt", 1.8, 27), "ss_cold": ("ss", 1.62, -40), "ss_hot": ("ss", 1.62, 85),
-           "ff_hot": ("ff", 1.98, 85), "ff_hot_low_vdd": ("ff", 1.62, 85), "ff_cold_low_vdd": ("ff", 1.62, -40)}
+sys.path.insert(0, str(ROOT))
+from qosc.corners import corners  # noqa: E402
+
+# the locked corners and one crossing
+CORNERS = {**corners(), "ff_cold_low_vdd": ("ff", 1.62, -40)}
 
 DECK = """on resistance of a bank switch at {corner}
 .lib {lib} {section}
