@@ -14,7 +14,7 @@ LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tec
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def main(gds=ROOT / "build/gds/tio_core.gds", png=ROOT / "doc/layout.png", width=1200):
+def main(gds=ROOT / "build/gds/tio_core.gds", png=ROOT / "doc/layout.png", width=900):
     if not Path(gds).is_file():
         sys.exit(f"layout_png: {gds} is not built (make layout)")
     view = lay.LayoutView()

@@ -1,6 +1,6 @@
 # coupledint-iq
 
-coupledint-iq is a quadrature sinusoid source for SKY130 at 1.8 V. It feeds the I/Q synchronous demodulator of an impedance-sensor readout, from 50 to 400 MHz in two ranges. The oscillator is a loop of two identical integrators, each a Nauta transconductor loaded by a MIM bank. Two such integrators in a loop with one inversion can only oscillate with their outputs a quarter period apart, so quadrature comes from matching and is never trimmed. The frequency is tuned through the transconductors' own supply vgm, which a two-stage regulator sets to twice the control pin vctrl. The range pin switches a part of each bank that is three times the high-range node, so the low range runs four times slower at the same vgm.
+coupledint-iq is a quadrature sinusoid source for SKY130 at 1.8 V. It feeds the I/Q synchronous demodulator of an impedance-sensor readout, from 50 to 400 MHz in two ranges. The oscillator is a loop of two identical integrators, each a Nauta transconductor loaded by a MIM bank. Two such integrators in a loop with one inversion can only oscillate with their outputs a quarter period apart, so quadrature comes from matching and is never trimmed. The frequency is tuned through the transconductors' own supply vgm, which a two-stage regulator sets to twice the control pin vctrl. The range pin switches in a part of each bank sized at three times the high-range node, so the low range runs between 3.2 and 4 times slower at the same vgm (3.2 to 3.4 in the drawn core, whose switched plates load the high-range node more than the budget allowed).
 
 ```
  vctrl, iref ─►┌──────────────┐ vgm 0.5 to 1.35 V
@@ -15,33 +15,25 @@ coupledint-iq is a quadrature sinusoid source for SKY130 at 1.8 V. It feeds the 
    ip in qp qn ─► lobuf (four PMOS followers) ─► lo_ip lo_in lo_qp lo_qn ─► mixer gates
 ```
 
+## Layout
+
+![Drawn core](doc/layout.png)
+
+The drawn core `tio_core` is 176.5 um by 190.2 um (33,584 um2, the `tio_core.area_um2` of `signoff run signoff/tio_core.toml`). The capacitor array sits in the middle, with integrator I's transconductor on its left and integrator Q's, its mirror image, on its right. The four integrator nets run in a shielded met2 bus under the array, so each sees the same neighbours, and the switched bottom plates run in a second shielded bus above it, under the four bank switches and the range and enable inverters. The vgm decoupling lies below the bus. Each bank half is two fixed and sixteen switched 7 um units in columns of its own net, placed so that every net's fixed and switched parts have their centroid at the array's centre, inside a ring of dummy units. `layout/tio_core.py` draws it (`make layout`, into `build/gds/`), and `doc/layout.png` is drawn from that GDS by `doc/layout_png.py` (`make layout-png`).
+
 ## Results
 
-Every figure is from the whole circuit on transistors (schematic, with junction areas and estimated wire loads), loaded by the passive-mixer gates, and measured by `qosc/measure.py`. None is from an extracted layout or from the model yet.
+Every figure is from the whole circuit on transistors, loaded by the passive-mixer gates and measured by `qosc/measure.py`. The core is simulated from its layout as Magic extracts it (capacitance only). The regulator, bias and buffers stay schematic, with junction areas and estimated wire loads. None of these figures comes from the model, which is not built yet.
 
-All figures below come from one whole `signoff run signoff/qosc.toml` (the run of `make check`), on the schematic. The worst case over the corners, or over the 20 mismatch samples where the row has them, is given with where it fell.
+The figures come from one whole `signoff run signoff/qosc.toml` and one whole `signoff run signoff/tio_core.toml`, the runs of `make check` in RUN_NAME. The worst case over the five corners, or over the 20 mismatch samples where the row has them, is given with where it fell. signoff labels every row of the models configuration "met on the schematic", because the regulator, bias and buffers in the same netlist are schematic. The source column says which netlist the core was.
 
-| Figure | Limit | Worst | Where | Run |
-|---|---|---|---|---|
-| Quadrature phase error, 20 mismatch samples | at most 1.5 deg | 0.58 deg | tt, 75 MHz | quad, schematic, mismatch |
-| Amplitude imbalance, 20 mismatch samples | at most 3 % | 1.30 % | tt, 75 MHz | quad, schematic, mismatch |
-| Phase error, nominal devices, every corner | at most 1.5 deg | 0.0001 deg | ff_hot, 300 MHz | quad, schematic, corners |
-| Low range, frequency at vctrl 0.25 V | at most 50 MHz | 7.35 MHz | ff_hot | tune, schematic, corners |
-| Low range, frequency at vctrl 0.675 V | at least 100 MHz | 113.1 MHz | ss_cold | tune, schematic, corners |
-| High range, frequency at vctrl 0.25 V | at most 200 MHz | 28.5 MHz | ff_hot | tune, schematic, corners |
-| High range, frequency at vctrl 0.675 V | at least 400 MHz | 450.4 MHz | ss_cold | tune, schematic, corners |
-| Differential amplitude at the mixer gates | at least 150 mV | 158 mV | ff_hot, low range, vctrl 0.25 V | tune, schematic, corners |
-| Start-up to 90 % of final amplitude | at most 40 cycles | under 1 cycle | every point | tune, schematic, corners |
-| Power at the top of the high range | at most 18 mW | 10.3 mW | tt | tune, schematic, typical |
-| Regulator phase margin, worse of en high and low | at least 45 deg | 69.4 deg | ff_hot, vctrl 0.25 V | ldo_loop, schematic, corners |
-| Regulator gain margin, worse of en high and low | at least 10 dB | 15.9 dB | ss_cold, vctrl 0.25 V | ldo_loop, schematic, corners |
-| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -105.3 dBc/Hz | ff_hot | pnoise, schematic, corners |
-| Model against transistors at each range's centre | at most 5 % | not built | | pending |
-| Tuning gain spread across the high range (stretch, model) | at most 30 % | not built | | pending |
+| Figure | Limit | Worst | Where | Source | Bench |
+|---|---|---|---|---|---|
+RESULTS_ROWS
 
-The specification binds its rows on the extracted core. The core is not drawn yet, so these figures are from the schematic only, and the layout stands in `signoff/pending`.
+Start-up reads 0 cycles because the enable clamp releases the loop from a full-swing state. The top of the high range at ss_hot has the least margin of any row, because the drawn bank loads the high-range node more than its budget allowed (R6 in `doc/design_review.rst`). The specification asks for power from the schematic, while signoff judges the power row on the extracted core. On the schematic core the same tune point gave 11.03 mW at typical (`signoff sim signoff/qosc.toml tune --corner tt --schematic --at hi=1 --at vctrl=0.675`).
 
-Start-up reads under one cycle because the enable clamp releases the loop from a full-swing state. The smallest amplitude, 158 mV at ff_hot at the bottom of the low range, has the least margin of any row.
+The planted faults are caught in the same runs. `divider_gain` (regulator gain 1.5) and `bank_polarity` (bank Q switched by hi, drawn in the layout script) fail `high_range_top`, and `bank_via` (one switched unit's via left out of the layout) fails LVS.
 
 Items that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
@@ -57,26 +49,30 @@ Items that are not met or not built yet are listed, with their reasons, in `sign
 | lo_ip, lo_in | output | about 0.6 to 1.6 V | in-phase pair, to the mixer gates |
 | lo_qp, lo_qn | output | about 0.6 to 1.6 V | quadrature pair, lags I by 90 degrees |
 
+The IP has no logic. en and hi are static levels buffered by inverters inside the core, so the check's logic parts (the Icarus reset test, the OpenROAD flow and the logic fault) do not apply to it.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make typical     # whole source at typical: 75 and 300 MHz, frequency, phase error, amplitude
-make check       # sizing tables, pytest, then signoff run on signoff/qosc.toml and the pending list
+make layout      # the core's GDS from layout/tio_core.py, into build/gds/
+make check       # sizing tables, pytest, the layout, signoff run on every configuration in signoff/, the pending list
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt` and runs `make check`. On a clean clone with an empty HOME it took 318 s of wall time on 8 cores and ended in SIGNOFF OPEN, with the pytest run at 66 passed (the last run before this figure was written in). `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest and gdstk) and runs `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. CI_WALL_TIME `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gm_nauta, cap_bank, tio_core, ldo, bias, lobuf and the top qosc |
-| `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise and the mixer load |
+| `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise, core and the mixer load |
 | `qosc/` | waveform measurement, run after each transient bench |
 | `sizing/` | gm/ID and delay tables from kit sweeps (`make tables`) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`qosc.toml` for the whole source, `tio_core.toml` for the drawn core), the locked limits and the pending list |
 | `review/` | runs made once outside CI for the design review |
-| `doc/` | design review table and notes on design failures |
-| `tests/` | pytest cases of the measurement code |
+| `layout/` | gdstk scripts of the drawn core: devices, transconductor and inverters, capacitor array, assembly |
+| `doc/` | design review table, notes on design failures and the layout picture |
+| `tests/` | pytest cases of the measurement code, and the planted faults in `tests/faults/` |
