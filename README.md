@@ -25,11 +25,27 @@ The drawn core `tio_core` is 176.5 um by 190.2 um (33,584 um2, the `tio_core.are
 
 Every figure is from the whole circuit on transistors, loaded by the passive-mixer gates and measured by `qosc/measure.py`. The core is simulated from its layout as Magic extracts it (capacitance only). The regulator, bias and buffers stay schematic, with junction areas and estimated wire loads. None of these figures comes from the model, which is not built yet.
 
-The figures come from one whole `signoff run signoff/qosc.toml` and one whole `signoff run signoff/tio_core.toml`, the runs of `make check` in RUN_NAME. The worst case over the five corners, or over the 20 mismatch samples where the row has them, is given with where it fell. signoff labels every row of the models configuration "met on the schematic", because the regulator, bias and buffers in the same netlist are schematic. The source column says which netlist the core was.
+The figures come from one whole `signoff run signoff/qosc.toml` and one whole `signoff run signoff/tio_core.toml`, the runs of `make check` under `bash .ci/run` on a clean clone of the commit before this table was written in (qosc ended SIGNOFF OPEN with only the model open, tio_core SIGNOFF PASS). The worst case over the five corners, or over the 20 mismatch samples where the row has them, is given with where it fell. signoff prints every row of the models configuration as "met on the schematic", although the cells file of each of its runs holds the core as Magic extracted it (its header reads "tio_core, extracted by Magic") and signoff notes only bias, ldo and lobuf as simulated with no layout. The source column says which netlist the core was.
 
 | Figure | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-RESULTS_ROWS
+| Quadrature phase error, 20 mismatch samples | at most 1.5 deg | 0.695 deg | tt, 75 MHz, sample 5 | extracted core | quad |
+| Amplitude imbalance, 20 mismatch samples | at most 3 % | 0.546 % | tt, 75 MHz, sample 17 | extracted core | quad |
+| Phase error, nominal devices, typical | at most 1.5 deg | 0.0005 deg | tt, 75 MHz | extracted core | quad |
+| Phase error, nominal devices, every corner | at most 1.5 deg | 0.0047 deg | ss_cold, 300 MHz | extracted core | quad |
+| Low range, frequency at vctrl 0.25 V | at most 50 MHz | 9.89 MHz | ff_hot | extracted core | tune |
+| Low range, frequency at vctrl 0.675 V | at least 100 MHz | 135.3 MHz | ss_hot | extracted core | tune |
+| High range, frequency at vctrl 0.25 V | at most 200 MHz | 29.3 MHz | ff_hot | extracted core | tune |
+| High range, frequency at vctrl 0.675 V | at least 400 MHz | 438.5 MHz | ss_hot | extracted core | tune |
+| Differential amplitude at the mixer gates | at least 150 mV | 168.9 mV | ff_hot_low_vdd, high range, vctrl 0.25 V | extracted core | tune |
+| Start-up to 90 % of final amplitude | at most 40 cycles | 0 cycles | every point | extracted core | tune |
+| Power at the top of the high range | at most 18 mW | 11.0 mW | tt | extracted core | tune |
+| Regulator phase margin, worse of en high and low | at least 45 deg | 68.8 deg | tt, vctrl 0.25 V | extracted core as load | ldo_loop |
+| Regulator gain margin, worse of en high and low | at least 10 dB | 15.9 dB | ss_cold, vctrl 0.25 V | extracted core as load | ldo_loop |
+| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -105.2 dBc/Hz | ss_hot | extracted core | pnoise |
+| Drawn core alone in quadrature, every corner (`tio_core.toml`) | at most 1.5 deg | 0.0047 deg | ss_cold, 300 MHz | extracted core | core |
+| Model against transistors at each range's centre | at most 5 % | not built | | pending | model |
+| Tuning gain spread across the high range (stretch, model) | at most 30 % | not built | | pending | model |
 
 Start-up reads 0 cycles because the enable clamp releases the loop from a full-swing state. The top of the high range at ss_hot has the least margin of any row, because the drawn bank loads the high-range node more than its budget allowed (R6 in `doc/design_review.rst`). The specification asks for power from the schematic, while signoff judges the power row on the extracted core. On the schematic core the same tune point gave 11.03 mW at typical (`signoff sim signoff/qosc.toml tune --corner tt --schematic --at hi=1 --at vctrl=0.675`).
 
@@ -61,7 +77,7 @@ make layout      # the core's GDS from layout/tio_core.py, into build/gds/
 make check       # sizing tables, pytest, the layout, signoff run on every configuration in signoff/, the pending list
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest and gdstk) and runs `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. CI_WALL_TIME `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest and gdstk) and runs `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. On a clean clone with an empty HOME it took 1193 s of wall time on 8 cores, with pytest at 66 passed (the same run). `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
 ## Layout of the repository
 
