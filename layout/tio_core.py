@@ -92,7 +92,7 @@ def draw(name="tio_core"):
     # outer end, and vgm leaves its rail outward to the decoupling.
     decap_box = decap.bounding_box()
     decap_top = snap(shields[-1][0] - DECAP_GAP)
-    decap_y = snap(decap_top - (-decap_box[0][1]))
+    decap_y = snap(decap_top + decap_box[0][1])
     decap_x = snap(-(decap_box[0][0] + decap_box[1][0]) / 2)
     top.add(gdstk.Reference(decap, (decap_x, decap_y), x_reflection=True))
     sheet = shift(decap_pins["vgm"][1], decap_x, 0)
@@ -115,11 +115,11 @@ def draw(name="tio_core"):
         stub = (min(stub[0], stub[2]), stub[1], max(stub[0], stub[2]), stub[3])
         rect(top, "met2", stub)
         riser_x = outer - sign * (VGM_STUB - 0.1)
-        riser = (min(riser_x, riser_x + sign * RISER), None, max(riser_x, riser_x + sign * RISER))
+        riser = (min(riser_x, riser_x + sign * RISER), max(riser_x, riser_x + sign * RISER))
         centre = (sheet[1] + sheet[3]) / 2
-        rect(top, "met3", (riser[0], centre - RISER / 2, riser[2], vgm[3]))
-        via_stack(top, "met2", "met3", (riser[0], vgm[1], riser[2], vgm[3]))
-        landing = (riser[0], centre - RISER / 2, riser[2], centre + RISER / 2)
+        rect(top, "met3", (riser[0], centre - RISER / 2, riser[1], vgm[3]))
+        via_stack(top, "met2", "met3", (riser[0], vgm[1], riser[1], vgm[3]))
+        landing = (riser[0], centre - RISER / 2, riser[1], centre + RISER / 2)
         via_stack(top, "met3", "met4", landing)
         if sign > 0:
             rect(top, "met4", (landing[0], landing[1], sheet[0] + 0.5, landing[3]))
