@@ -55,7 +55,7 @@ GM_COLUMNS = [("cross", 16.8, 21, 4), ("diode", 5.6, 7, 2), ("input", 16, 20, 4)
 GM_L = 0.35
 
 
-def draw_gm(name="gm", clamp_gate_p="enb", clamp_gate_n="vss"):
+def draw_gm(name="gm", clamp_gate_p="clamp_p", clamp_gate_n="clamp_n"):
     """gm_nauta and its two output clamps, outp above and outn below the vgm axis; returns the cell and its pins."""
     top = gdstk.Cell(name)
     columns = []
@@ -148,14 +148,12 @@ def draw_gm(name="gm", clamp_gate_p="enb", clamp_gate_n="vss"):
         via_stack(top, "met1", "met2", block)
         gate_net = clamp_gate_p if sign > 0 else clamp_gate_n
         riser_x = (pc["g"][1][0], pc["g"][1][2])
-        riser_top = vss_low if gate_net == "vss" else y_clamp_gate + WIRE / 2
-        rect(top, "met1", flip_box((riser_x[0], gap_high, riser_x[1], riser_top), sign))
+        rect(top, "met1", flip_box((riser_x[0], gap_high, riser_x[1], y_clamp_gate + WIRE / 2), sign))
         column = lane[5] if sign > 0 else lane[0]
         via_stack(top, "met1", "met2", flip_box((riser_x[0], y_clamp_gate - WIRE / 2, riser_x[1], y_clamp_gate + WIRE / 2), sign))
         rect(top, "met2", flip_box((riser_x[0], y_clamp_gate - WIRE / 2, column + PIN, y_clamp_gate + WIRE / 2), sign))
         pad = rect(top, "met2", flip_box((column, y_clamp_gate - PIN / 2, column + PIN, y_clamp_gate + PIN / 2), sign))
-        if gate_net != "vss":
-            pins[gate_net] = ("met2", pad)
+        pins[gate_net] = ("met2", pad)
 
         # output bus
         column = lane[3] if sign > 0 else lane[2]
