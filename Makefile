@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low_vdd
 
-.PHONY: all tables layout layout-png typical test check review clean
+.PHONY: all tables layout layout-png model typical test check review crossings mismatch clean
 
-all: tables layout
+all: tables layout model
 
 # SIZING TABLES
 tables: $(foreach corner,$(CORNERS),build/tables/$(corner)/summary.txt)
@@ -21,6 +21,14 @@ build/gds/tio_core.gds: $(wildcard layout/*.py)
 layout-png: build/gds/tio_core.gds
 	$$PYTHON_EXE doc/layout_png.py
 
+# MODEL
+# Compiled by OpenVAF into build/model; the compiled file is never committed.
+model: build/model/qosc.osdi
+
+build/model/qosc.osdi: model/qosc.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # MAIN JOB
 # Whole source at the typical corner, 75 and 300 MHz, nominal devices
 typical:
@@ -32,7 +40,7 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: tables test layout
+check: tables test layout model
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
@@ -60,3 +68,15 @@ CROSSINGS_OUT ?= build/crossings
 crossings:
 	signoff sim review/crossings.toml tune --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/tune -j 2
 	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/ldo_loop -j 2
+
+# RECORDS TOO LONG FOR CI
+# Each writes a committed record under doc/records, failures included; the
+# record is written even when a sample misses its row, and the exit status is kept.
+MISMATCH_OUT ?= build/mismatch
+MISMATCH_JOBS ?= 3
+mismatch: layout
+	status=0; \
+	signoff sim signoff/qosc.toml quad --corner tt --samples 100 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) > $(MISMATCH_OUT).log 2>&1 || status=$$?; \
+	$(PYTHON) -m qosc.records mismatch $(MISMATCH_OUT)/spec/values.csv --command "make mismatch" > $(MISMATCH_OUT).csv && \
+	mv $(MISMATCH_OUT).csv doc/records/mismatch.csv; \
+	tail -n 3 $(MISMATCH_OUT).log; exit $$status
