@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low_vdd
 
-.PHONY: all tables layout layout-png model typical test check review crossings mismatch clean
+.PHONY: all tables layout layout-png model typical test check review crossings mismatch sweeps datasheet clean
 
 all: tables layout model
 
@@ -41,6 +41,8 @@ test:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: tables test layout model
+	mkdir -p build/signoff
+	git rev-parse --short HEAD > build/signoff/commit.txt
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
@@ -80,3 +82,20 @@ mismatch: layout
 	$(PYTHON) -m qosc.records mismatch $(MISMATCH_OUT)/spec/values.csv --command "make mismatch" > $(MISMATCH_OUT).csv && \
 	mv $(MISMATCH_OUT).csv doc/records/mismatch.csv; \
 	tail -n 3 $(MISMATCH_OUT).log; exit $$status
+
+# The model bench at every locked corner and both ranges; each run folder
+# holds the model's sweep of the whole control range.
+SWEEPS_OUT ?= build/sweeps
+SWEEPS_JOBS ?= 4
+sweeps: model
+	status=0; \
+	signoff sim signoff/qosc.toml model --out $(SWEEPS_OUT) -j $(SWEEPS_JOBS) > $(SWEEPS_OUT).log 2>&1 || status=$$?; \
+	$(PYTHON) -m qosc.records sweeps $(SWEEPS_OUT)/spec/model/*/ --command "make sweeps" > $(SWEEPS_OUT).csv && \
+	mv $(SWEEPS_OUT).csv doc/records/sweeps.csv; \
+	tail -n 8 $(SWEEPS_OUT).log; exit $$status
+
+# DATASHEET
+# From the last whole run of make check and the two records above
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff/qosc --core-run build/signoff/tio_core \
+		--mismatch doc/records/mismatch.csv --sweeps doc/records/sweeps.csv --out doc

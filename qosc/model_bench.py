@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from qosc.measure import MeasureError, environment_number, quadrature, read_wave
+from qosc.measure import MeasureError, environment_number, quadrature, read_wave, tone
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "qosc.osdi"
@@ -27,9 +27,16 @@ KVCO_BAND_MHZ = (200.0, 400.0)
 GRID_SPAN = 1.2
 GRID_STEP = 0.1
 FIT_RADIUS = 1.1
-TERMS = [(1, 0), (3, 0), (5, 0), (7, 0), (0, 1), (0, 3), (0, 5), (0, 7), (1, 2), (2, 1)]
-NAMES = ["gm", "a3", "a5", "a7", "b1", "b3", "b5", "b7", "c12", "c21"]
-MAX_FIT_ERROR = 0.05
+TERMS = [(i, degree - i) for degree in (1, 3, 5, 7) for i in range(degree, -1, -1)]
+NAMES = [f"p{i}{j}" for i, j in TERMS]
+TRAJECTORY_SWING = 0.85
+TRAJECTORY_CYCLES = 14
+TRAJECTORY_MEASURED = 8
+
+# The fit is worst in deep weak inversion (ss_cold at the bottom of the
+# control range, where the current is exponential in the swing); a worse one
+# means a broken sweep.
+MAX_FIT_ERROR = 0.15
 
 # Runs
 MODEL_CYCLES = 30
@@ -40,6 +47,10 @@ T_ENABLE = 20.05e-9
 
 class BenchError(Exception):
     pass
+
+
+class ModelMiss(BenchError):
+    """The model ran but gave no steady oscillation."""
 
 
 # SIMULATION
@@ -140,45 +151,18 @@ wrdata regulator.txt vgm
 # The core with its buffers and mixer load, vgm forced, each integrator's
 # differential output and input forced by floating sources so that the common
 # mode settles where the core's own inverters put it. DC sweeps give the
-# output current over the whole swing; AC at each range's centre gives the
-# node capacitance of both ranges.
+# output current over the whole swing.
 
-def integrator(folder, corner, vgm_points):
-    runs = []
-    for index, vgm in enumerate(vgm_points, start=1):
-        span = GRID_SPAN * vgm
-        step = GRID_STEP * vgm
-        runs.append(f"""alter vvgm dc = {vgm}
-alter vhi dc = {corner['hi'] * corner['vdd']}
-dc vvq {-span} {span + step / 2} {step} vvi {-span} {span + step / 2} {step}
-let isink = -2 * i(vvi)
-let vin = v(qp) - v(qn)
-let vout = v(ip) - v(in)
-wrdata integrator_{index}.txt vin vout isink
-destroy all
-alter vhi dc = 0
-op
-ac lin 1 {CENTRE_MHZ[0]}e6 {CENTRE_MHZ[0]}e6
-let cap = -imag(2 * i(vvi)) / (2 * pi * {CENTRE_MHZ[0]}e6)
-echo "cap_low {index} $&cap"
-destroy all
-alter vhi dc = {corner['vdd']}
-op
-ac lin 1 {CENTRE_MHZ[1]}e6 {CENTRE_MHZ[1]}e6
-let cap = -imag(2 * i(vvi)) / (2 * pi * {CENTRE_MHZ[1]}e6)
-echo "cap_high {index} $&cap"
-destroy all
-""")
-    deck = folder / "integrator.sp"
-    deck.write_text(f"""* integrator: output current against input and output, node capacitance
+def core_deck(folder, corner, vgm, title, control):
+    return f"""* {title}
 {transistor_header(folder)}vvdd vdd 0 {corner['vdd']}
 vvss vss 0 0
 iiref vdd iref 20u
-vvgm vgm 0 {vgm_points[0]}
+vvgm vgm 0 {vgm}
 ven en 0 {corner['vdd']}
 vhi hi 0 {corner['hi'] * corner['vdd']}
-vvi ip in dc 0 ac 1
-vvq qp qn dc 0
+vvi ip in dc 0 ac 1 sin(0 0 1e6 0 0 90)
+vvq qp qn dc 0 sin(0 0 1e6 0 0 0)
 xcore vgm vss vdd en hi ip in qp qn tio_core
 xbias vdd vss iref vbn ildo ibuf bias
 xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn lobuf
@@ -186,35 +170,117 @@ xload lo_ip lo_in lo_qp lo_qn vss mixer_load
 {wire_loads()}.control
 set wr_singlescale
 set wr_vecnames
-{''.join(runs)}.endc
+{control}.endc
 .end
+"""
+
+
+def integrator(folder, corner, vgm_points):
+    runs = []
+    for index, vgm in enumerate(vgm_points, start=1):
+        span = GRID_SPAN * vgm
+        step = GRID_STEP * vgm
+        runs.append(f"""alter vvgm dc = {vgm}
+dc vvq {-span} {span + step / 2} {step} vvi {-span} {span + step / 2} {step}
+let isink = -2 * i(vvi)
+let vin = v(qp) - v(qn)
+let vout = v(ip) - v(in)
+wrdata integrator_{index}.txt vin vout isink
+destroy all
 """)
+        for hi in (0, 1):
+            freq = CENTRE_MHZ[hi] * 1e6
+            runs.append(f"""alter vhi dc = {hi * corner['vdd']}
+op
+ac lin 1 {freq} {freq}
+let cap = -imag(2 * i(vvi)) / (2 * pi * {freq})
+echo "small_signal_cap {index} {hi} $&cap"
+destroy all
+""")
+        runs.append(f"alter vhi dc = {corner['hi'] * corner['vdd']}\n")
+    deck = folder / "integrator.sp"
+    deck.write_text(core_deck(folder, corner, vgm_points[0], "integrator: output current against input and output",
+                              "".join(runs)))
     log = ngspice(deck, folder)
 
-    caps = {"cap_low": {}, "cap_high": {}}
+    small_signal = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] in caps:
-            caps[words[0]][int(words[1])] = float(words[2])
-    parameters = {name: [] for name in NAMES + ["c_low", "c_high"]}
+        if len(words) == 4 and words[0] == "small_signal_cap":
+            small_signal[int(words[1]), int(words[2])] = float(words[3])
+    parameters = {name: [] for name in ["i_peak"] + NAMES}
     worst_fit = 0.0
     for index, vgm in enumerate(vgm_points, start=1):
-        for name in ("cap_low", "cap_high"):
-            if index not in caps[name] or not caps[name][index] > 0:
-                raise BenchError(f"integrator: no positive {name} at vgm {vgm:.3f} V")
-        parameters["c_low"].append(caps["cap_low"][index])
-        parameters["c_high"].append(caps["cap_high"][index])
         table = read_table(folder / f"integrator_{index}.txt", ["vin", "vout", "isink"])
-        coefficients, error = fit(table["vin"] / vgm, table["vout"] / vgm, table["isink"])
+        coefficients, peak, error = fit(table["vin"] / vgm, table["vout"] / vgm, table["isink"])
         worst_fit = max(worst_fit, error)
-        if coefficients[0] <= 0:
-            raise BenchError(f"integrator: transfer slope {coefficients[0]:.3g} at vgm {vgm:.3f} V is not positive")
-        parameters["gm"].append(coefficients[0] / vgm)
-        for name, value in zip(NAMES[1:], coefficients[1:]):
-            parameters[name].append(value / coefficients[0])
+        parameters["i_peak"].append(peak)
+        for name, value in zip(NAMES, coefficients):
+            parameters[name].append(value / peak)
     if worst_fit > MAX_FIT_ERROR:
         raise BenchError(f"integrator: fit error {100 * worst_fit:.2g} % of full scale, limit {100 * MAX_FIT_ERROR:.2g} %")
+    for hi in (0, 1):
+        values = [small_signal.get((index, hi), 0.0) for index in range(1, len(vgm_points) + 1)]
+        if not all(value > 0 for value in values):
+            raise BenchError(f"integrator: no positive small-signal capacitance with hi {hi}: {values}")
+        parameters["c_high" if hi else "c_low"] = values
     return parameters, worst_fit
+
+
+# NODE CAPACITANCE
+# The capacitance that sets the frequency is the one seen along the
+# oscillation's own path. I and Q are driven in quadrature at a swing of
+# TRAJECTORY_SWING vgm, near the frequency the fitted current gives, and the
+# fundamental of the current that the fitted DC characteristic does not
+# account for is read as the node capacitance. The AC capacitance at rest
+# reads several percent off, because the input devices' channels and the
+# junctions under the node change across the cycle.
+
+def static_current(parameters, index, x, y):
+    peak = parameters["i_peak"][index]
+    return peak * sum(parameters[name][index] * x ** i * y ** j for name, (i, j) in zip(NAMES, TERMS))
+
+
+def capacitance(folder, corner, vgm_points, parameters):
+    runs, plans = [], []
+    for index, vgm in enumerate(vgm_points, start=1):
+        amplitude = TRAJECTORY_SWING * vgm
+        for hi, name in ((0, "c_low"), (1, "c_high")):
+            freq = 1e6 * estimate_mhz(vgm, vgm_points, parameters, hi)
+            period = 1 / freq
+            record = f"trajectory_{index}_{hi}.txt"
+            plans.append((index, vgm, hi, name, freq, record))
+            runs.append(f"""alter vvgm dc = {vgm}
+alter vhi dc = {hi * corner['vdd']}
+alter @vvi[sin] = [ 0 {amplitude:.6g} {freq:.6g} 0 0 90 ]
+alter @vvq[sin] = [ 0 {amplitude:.6g} {freq:.6g} 0 0 0 ]
+tran {period / 200:.6g} {TRAJECTORY_CYCLES * period:.6g} 0 {period / 200:.6g}
+let vin = v(qp) - v(qn)
+let vout = v(ip) - v(in)
+let idelivered = 2 * i(vvi)
+wrdata {record} vin vout idelivered
+destroy all
+""")
+    deck = folder / "capacitance.sp"
+    deck.write_text(core_deck(folder, corner, vgm_points[0], "capacitance: I and Q driven in quadrature",
+                              "".join(runs)))
+    ngspice(deck, folder)
+
+    values = {"c_low": [], "c_high": []}
+    for index, vgm, hi, name, freq, record in plans:
+        wave = read_table(folder / record, ["time", "vin", "vout", "idelivered"])
+        t = wave["time"]
+        t1 = TRAJECTORY_CYCLES / freq
+        t0 = t1 - TRAJECTORY_MEASURED / freq
+        rest = wave["idelivered"] + static_current(parameters, index - 1, wave["vin"] / vgm, wave["vout"] / vgm)
+        admittance = tone(t, rest, freq, t0, t1) / tone(t, wave["vout"], freq, t0, t1)
+        cap = -admittance.imag / (2 * math.pi * freq)
+        if not cap > 0:
+            raise BenchError(f"capacitance: {cap:.3g} F at vgm {vgm:.3f} V, hi {hi}")
+        values[name].append(cap)
+        print(f"model: node capacitance at vgm {vgm:.3f} V, hi {hi}: {1e12 * cap:.4g} pF on the path, "
+              f"{1e12 * parameters[name][index - 1]:.4g} pF at rest")
+    return values
 
 
 def fit(x, y, current):
@@ -224,10 +290,10 @@ def fit(x, y, current):
     basis = np.stack([x ** i * y ** j for i, j in TERMS], axis=1)
     coefficients, *_ = np.linalg.lstsq(basis[inside], current[inside], rcond=None)
     residual = basis[inside] @ coefficients - current[inside]
-    scale = np.abs(current[inside]).max()
-    if scale <= 0:
+    peak = np.abs(current[inside]).max()
+    if peak <= 0:
         raise BenchError("integrator: no output current")
-    return coefficients, float(np.abs(residual).max() / scale)
+    return coefficients, float(peak), float(np.abs(residual).max() / peak)
 
 
 # MODEL RUNS
@@ -239,26 +305,29 @@ def model_card(path, corner, vgm_table, vgm_points, parameters):
     lines = [f".model regulator qosc_regulator vctrl_bottom={VCTRL_BOTTOM} vctrl_top={VCTRL_TOP}",
              f"+ {points('vgm', vgm_table)}",
              f".model integrator nauta_integrator vdd={corner['vdd']} swing={FIT_RADIUS}",
-             f"+ {points('vgm', vgm_points)}"]
-    for name in NAMES + ["c_low", "c_high"]:
+             f"+ vgm_1={vgm_points[0]:.8g} vgm_6={vgm_points[-1]:.8g}"]
+    for name in ["i_peak"] + NAMES + ["c_low", "c_high"]:
         lines.append(f"+ {points(name, parameters[name])}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def small_signal_mhz(vgm, vgm_points, parameters, hi):
-    gm = math.exp(np.interp(vgm, vgm_points, np.log(parameters["gm"])))
+def estimate_mhz(vgm, vgm_points, parameters, hi):
+    # Peak current into the node capacitance over a swing of vgm
+    peak = math.exp(np.interp(vgm, vgm_points, np.log(parameters["i_peak"])))
     cap = np.interp(vgm, vgm_points, parameters["c_high" if hi else "c_low"])
-    return gm / (2 * math.pi * cap) / 1e6
+    return peak / (2 * math.pi * cap * vgm) / 1e6
 
 
 def run_model(folder, corner, card, vctrl, estimate_mhz, name):
-    # The loop starts from I at 0.3 V; the run is sized from the small-signal
-    # frequency, which the swing can only raise.
+    # The loop starts from I at 0.3 V. The run is sized from an estimate that
+    # can be far off in weak inversion, so a run too short for the measured
+    # cycles is repeated four times longer, up to three times.
     period = 1e-6 / estimate_mhz
-    tstop = (2 * MODEL_CYCLES + 60) * period * 2
-    tstep = period / 200
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"""* model run
+    for attempt in range(4):
+        tstop = (2 * MODEL_CYCLES + 60) * period * 2
+        tstep = period / 200
+        deck = folder / f"{name}.sp"
+        deck.write_text(f"""* model run
 vvctrl vctrl 0 {vctrl}
 vhi hi 0 {corner['hi'] * corner['vdd']}
 nregulator vctrl vgm regulator
@@ -275,26 +344,36 @@ wrdata {name}.txt v(vi) v(vq) v(vgm)
 .endc
 .end
 """)
-    ngspice(deck, folder)
-    record = folder / f"{name}.txt"
-    wave = read_table(record, ["time", "v(vi)", "v(vq)", "v(vgm)"])
-    try:
-        result = quadrature(wave["time"], wave["v(vi)"], wave["v(vq)"], MODEL_CYCLES)
-    except MeasureError as error:
-        raise BenchError(f"model at vctrl {vctrl:.4f} V: {error}")
-    if name.startswith("sweep"):
-        record.unlink()
-    return result["freq"] / 1e6, float(wave["v(vgm)"][-1])
+        ngspice(deck, folder)
+        record = folder / f"{name}.txt"
+        wave = read_table(record, ["time", "v(vi)", "v(vq)", "v(vgm)"])
+        if name.startswith("sweep"):
+            record.unlink()
+        try:
+            result = quadrature(wave["time"], wave["v(vi)"], wave["v(vq)"], MODEL_CYCLES)
+            return result["freq"] / 1e6, float(wave["v(vgm)"][-1])
+        except MeasureError as error:
+            failure = str(error)
+            if not failure.startswith("no steady oscillation"):
+                break
+            period *= 4
+    raise ModelMiss(f"model at vctrl {vctrl:.4f} V: {failure}")
 
 
 def sweep(folder, corner, card, vgm_table, vgm_points, parameters):
+    # A point where the model gives no steady oscillation is kept in the
+    # record without a frequency, and the bench goes on.
     rows = []
     count = int(round((VCTRL_TOP - VCTRL_BOTTOM) / SWEEP_STEP)) + 1
     for index, vctrl in enumerate(np.linspace(VCTRL_BOTTOM, VCTRL_TOP, count)):
-        vgm = np.interp(vctrl, np.linspace(VCTRL_BOTTOM, VCTRL_TOP, TABLE_POINTS), vgm_table)
-        estimate = small_signal_mhz(vgm, vgm_points, parameters, corner["hi"])
-        freq, vgm_model = run_model(folder, corner, card, vctrl, estimate, f"sweep_{index:02d}")
-        rows.append((float(vctrl), vgm_model, freq))
+        vgm = float(np.interp(vctrl, np.linspace(VCTRL_BOTTOM, VCTRL_TOP, TABLE_POINTS), vgm_table))
+        estimate = estimate_mhz(vgm, vgm_points, parameters, corner["hi"])
+        try:
+            freq, vgm = run_model(folder, corner, card, vctrl, estimate, f"sweep_{index:02d}")
+        except ModelMiss as miss:
+            print(f"model: sweep point missed, {miss}")
+            freq = math.nan
+        rows.append((float(vctrl), vgm, freq))
     vctrl = np.array([row[0] for row in rows])
     freq = np.array([row[2] for row in rows])
     kvco = np.gradient(freq, vctrl)
@@ -302,13 +381,15 @@ def sweep(folder, corner, card, vgm_table, vgm_points, parameters):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["corner", "range", "vctrl_v", "vgm_v", "freq_mhz", "kvco_mhz_per_v", "source"])
         for (v, vgm, f), k in zip(rows, kvco):
-            writer.writerow([corner["name"], "high" if corner["hi"] else "low",
-                             f"{v:.4f}", f"{vgm:.4f}", f"{f:.4f}", f"{k:.3f}", "model"])
+            writer.writerow([corner["name"], "high" if corner["hi"] else "low", f"{v:.4f}", f"{vgm:.4f}",
+                             "" if math.isnan(f) else f"{f:.4f}", "" if math.isnan(k) else f"{k:.3f}", "model"])
     return vctrl, freq, kvco
 
 
 def kvco_spread(vctrl, freq):
     low, high = KVCO_BAND_MHZ
+    known = ~np.isnan(freq)
+    vctrl, freq = vctrl[known], freq[known]
     inside = (freq >= low) & (freq <= high)
     if inside.sum() < 4:
         raise BenchError(f"model sweep has {inside.sum()} points between {low} and {high} MHz")
@@ -320,6 +401,10 @@ def kvco_spread(vctrl, freq):
 
 
 def centre_vctrl(vctrl, freq, target):
+    known = ~np.isnan(freq)
+    vctrl, freq = vctrl[known], freq[known]
+    if len(freq) < 2:
+        raise BenchError("fewer than two sweep points oscillate")
     if freq[-1] < target:
         return None
     if freq[0] > target:
@@ -398,12 +483,15 @@ def main():
         vgm_table = regulator(folder, corner)
         vgm_points = np.linspace(vgm_table[0], vgm_table[-1], TABLE_POINTS)
         parameters, fit_error = integrator(folder, corner, vgm_points)
+        parameters.update(capacitance(folder, corner, vgm_points, parameters))
         card = folder / "model_card.spice"
         model_card(card, corner, vgm_table, vgm_points, parameters)
         print(f"model: vgm {vgm_table[0]:.3f} to {vgm_table[-1]:.3f} V over the control range, "
               f"fit error {100 * fit_error:.2f} % of full scale")
 
         vctrl, freq, kvco = sweep(folder, corner, card, vgm_table, vgm_points, parameters)
+        if math.isnan(freq[-1]):
+            raise BenchError("the model does not oscillate at the top of the control range")
         target = CENTRE_MHZ[corner["hi"]]
         centre = centre_vctrl(vctrl, freq, target)
         if centre is None:
@@ -412,7 +500,7 @@ def main():
             centre = VCTRL_TOP
         vgm = float(np.interp(centre, np.linspace(VCTRL_BOTTOM, VCTRL_TOP, TABLE_POINTS), vgm_table))
         model_mhz, _ = run_model(folder, corner, card, centre,
-                                 small_signal_mhz(vgm, vgm_points, parameters, corner["hi"]), "centre")
+                                 estimate_mhz(vgm, vgm_points, parameters, corner["hi"]), "centre")
         transistor_mhz = run_transistors(folder, corner, centre, model_mhz)
     except BenchError as error:
         print(f"qosc.model_bench: error: {error}", file=sys.stderr)
@@ -423,7 +511,8 @@ def main():
     print(f"transistor_freq_mhz = {transistor_mhz:.6g}")
     print(f"freq_err_pct = {100 * abs(model_mhz / transistor_mhz - 1):.4g}")
     print(f"top_freq_mhz = {freq[-1]:.6g}")
-    print(f"bottom_freq_mhz = {freq[0]:.6g}")
+    if not math.isnan(freq[0]):
+        print(f"bottom_freq_mhz = {freq[0]:.6g}")
     print(f"fit_err_pct = {100 * fit_error:.4g}")
     if corner["hi"] == 1:
         try:

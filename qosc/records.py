@@ -56,16 +56,42 @@ def mismatch(values, out, command):
     writer.writerows(sorted(rows, key=lambda row: (row[0], row[1], row[3])))
 
 
+# SWEEP RECORD
+
+SWEEP_COLUMNS = ["corner", "range", "vctrl_v", "vgm_v", "freq_mhz", "kvco_mhz_per_v", "source"]
+
+
+def sweeps(folders, out, command):
+    rows = []
+    for folder in folders:
+        path = Path(folder) / "sweep.csv"
+        if not path.is_file():
+            raise SystemExit(f"records: {path} is missing")
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            if next(reader, None) != SWEEP_COLUMNS:
+                raise SystemExit(f"records: {path} does not start with {','.join(SWEEP_COLUMNS)}")
+            rows += [row for row in reader if row]
+    if not rows:
+        raise SystemExit("records: no sweep rows")
+    header(out, command, "model bench, every locked corner, both ranges")
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(SWEEP_COLUMNS)
+    writer.writerows(rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["mismatch"])
-    parser.add_argument("values")
+    parser.add_argument("record", choices=["mismatch", "sweeps"])
+    parser.add_argument("inputs", nargs="+", help="values.csv of a quad run, or the model bench's run folders")
     parser.add_argument("--command", required=True)
     args = parser.parse_args()
-    if not Path(args.values).is_file():
-        raise SystemExit(f"records: {args.values} is missing")
     if args.record == "mismatch":
-        mismatch(args.values, sys.stdout, args.command)
+        if len(args.inputs) != 1 or not Path(args.inputs[0]).is_file():
+            raise SystemExit(f"records: one values.csv is needed, not {args.inputs}")
+        mismatch(args.inputs[0], sys.stdout, args.command)
+    else:
+        sweeps(sorted(args.inputs), sys.stdout, args.command)
 
 
 if __name__ == "__main__":
