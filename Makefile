@@ -45,7 +45,7 @@ check: tables test layout model
 	git rev-parse --short HEAD > build/signoff/commit.txt
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "Pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	echo "Pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"; \
 	exit $$status
 
 clean:

@@ -28,6 +28,8 @@ vprobe vsense vgm dc 0 ac 1
 iprobe 0 vsense dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames
 let worst_pm = 1e9
 let worst_gm = 1e9
 let failed = 0
@@ -63,6 +65,7 @@ while state < 2
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  wrdata loop_en_{$en_name}.txt loop_db loop_deg
 
 * MARGINS
 * A measure that finds no crossing keeps its old value, so every result is

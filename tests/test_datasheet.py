@@ -1,0 +1,120 @@
+import importlib.util
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "datasheet"
+LOADER = importlib.util.spec_from_file_location("datasheet", ROOT / "doc" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(LOADER)
+LOADER.loader.exec_module(datasheet)
+
+AT_MOST = {"name": "low_range_bottom", "max": 50, "bench": "tune"}
+AT_LEAST = {"name": "high_range_top", "min": 400, "bench": "tune"}
+
+
+def rows(name):
+    return [value for value in datasheet.read_values(CASES / "qosc/spec/values.csv") if value["row"] == name]
+
+
+def run_cli(*options):
+    return subprocess.run([sys.executable, "doc/datasheet.py", *options], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
+
+
+# MIN, TYPICAL, MAX AND WORST
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_max_row(reverse):
+    values = rows("low_range_bottom")[::-1] if reverse else rows("low_range_bottom")
+    summary = datasheet.summarize(AT_MOST, values)
+    assert (summary["min"], summary["typical"], summary["max"]) == (1.6, "1.6", 9.9)
+    assert summary["worst"] == 9.9
+    assert summary["worst_at"] == "ff_hot hi=0 vctrl=0.25"
+    assert summary["met"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_min_row(reverse):
+    values = rows("high_range_top")[::-1] if reverse else rows("high_range_top")
+    summary = datasheet.summarize(AT_LEAST, values)
+    assert summary["worst"] == 380
+    assert summary["worst_at"] == "ss_hot hi=1 vctrl=0.675"
+    assert not summary["met"]
+
+
+def test_typical_names_each_setting():
+    values = [{"corner": corner, "setting": setting, "sample": None, "value": value, "where": f"{corner} {setting}"}
+              for corner, setting, value in (("ss_cold", "hi=1", 0.0047), ("tt", "hi=0", 0.0005), ("tt", "hi=1", 0.0003))]
+    summary = datasheet.summarize({"max": 1.5}, values)
+    assert summary["typical"] == "0.0005 (hi=0), 0.0003 (hi=1)"
+    assert summary["worst_at"] == "ss_cold hi=1"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mismatch_record(reverse):
+    record = datasheet.read_record(CASES / "mismatch.csv", datasheet.MISMATCH_COLUMNS)
+    if reverse:
+        record["rows"].reverse()
+    limits = {"phase_error": {"max": 1.5}, "amplitude_imbalance": {"max": 3}}
+    summaries = {(item["row"], item["range"]): item for item in datasheet.mismatch_summary(record, limits)}
+    assert record["command"] == "make mismatch" and record["commit"] == "1234567"
+    low, high = summaries[("phase_error", "low")], summaries[("phase_error", "high")]
+    assert (low["worst"], low["worst_sample"], low["missed"], low["count"]) == (1.7, 2, 1, 3)
+    assert (high["worst"], high["worst_sample"], high["missed"]) == (0.9, 1, 0)
+    assert summaries[("amplitude_imbalance", "low")]["worst_sample"] == 2
+    assert low["mean"] == pytest.approx(0.7667, abs=1e-4)
+
+
+# SOURCE OF A FIGURE
+
+def test_source_from_cells_file():
+    extracted = datasheet.core_source(CASES / "sources/extracted")
+    assert extracted == "extracted layout (core), schematic bias, ldo"
+    assert datasheet.core_source(CASES / "sources/schematic") == "schematic"
+
+
+def test_model_rows_name_the_model():
+    assert datasheet.row_source(CASES / "qosc", {"bench": "model"}, []) == "model"
+
+
+# REFUSED INPUTS
+
+def test_missing_run_fails(tmp_path):
+    result = run_cli("--run", str(tmp_path / "nowhere"), "--out", str(tmp_path / "out"))
+    assert result.returncode != 0
+    assert "nowhere/report.json is missing" in result.stderr
+    assert not (tmp_path / "out" / "datasheet.md").exists()
+
+
+def test_missing_cells_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cells.spice is missing"):
+        datasheet.core_source(tmp_path)
+
+
+def test_garbled_values_line_fails():
+    with pytest.raises(datasheet.DatasheetError, match=r"garbled_values.csv:3: unparsed line"):
+        datasheet.read_values(CASES / "garbled_values.csv")
+
+
+# WHOLE DATASHEET
+
+def test_datasheet_from_small_runs(tmp_path):
+    result = run_cli("--run", str(CASES / "qosc"), "--core-run", str(CASES / "tio_core"),
+                     "--mismatch", str(CASES / "mismatch.csv"), "--sweeps", str(CASES / "sweeps.csv"),
+                     "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "datasheet.md").read_text()
+    table = {line.split(" | ")[0].split("(`")[-1].rstrip("`)"): line for line in text.splitlines()
+             if line.startswith("| ") and "(`" in line}
+    assert "| at least 400 | MHz | 380 | 566 | 566 | ss_hot hi=1 vctrl=0.675 | unmet |" in table["high_range_top"]
+    assert "| not measured |" in table["power"]
+    assert "linear-oscillator estimate from .noise" in table["phase_noise"]
+    assert "(stretch)" in table["phase_noise"]
+    assert "| model | qosc model |" in table["model_agreement"]
+    assert "SIGNOFF FAIL" in text and "commit not recorded" in text
+    assert "commit 1234567" in text
+    for name in ("tuning", "startup", "phase_error", "regulator_loop"):
+        assert (tmp_path / "plots" / f"{name}.png").stat().st_size > 1000

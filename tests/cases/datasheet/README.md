@@ -1,0 +1,10 @@
+# Datasheet cases
+
+Small hand-written inputs of `doc/datasheet.py`, read by `tests/test_datasheet.py`. `qosc/` and `tio_core/` stand for the two sign-off runs, with a few rows each, the cells files that tell an extracted core from a schematic one, loop data of one ldo_loop run and a short start-up waveform. `mismatch.csv` and `sweeps.csv` have the layout of the two records, and `garbled_values.csv` has a value that does not parse. None of the figures is from a simulation.
+
+To look at the datasheet they give:
+
+```
+python3 doc/datasheet.py --run tests/cases/datasheet/qosc --core-run tests/cases/datasheet/tio_core \
+    --mismatch tests/cases/datasheet/mismatch.csv --sweeps tests/cases/datasheet/sweeps.csv --out /tmp/datasheet
+```
