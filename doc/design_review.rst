@@ -102,9 +102,12 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        percent.
      - medium
      - The model describes each integrator by its large-signal output current
-       over the whole swing at 5 to 7 values of vgm.
-     - Row ``model_agreement``. The model is not built yet and stands in
-       ``signoff/pending``.
+       against input and output over the whole swing, a 20-term table at 6
+       values of vgm, into the node capacitance read along the oscillation's
+       own path.
+     - Row ``model_agreement`` at every corner and both ranges. ``make sweeps``
+       gave at most 3.6 % (ss_cold, low range). The four versions tried are in
+       ``doc/failures/model_agreement_attempts.md``.
    * - DR9
      - A full vctrl search in every mismatch sample makes CI 36 to 75 minutes
        on two cores.

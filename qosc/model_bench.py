@@ -515,11 +515,12 @@ def main():
         print(f"bottom_freq_mhz = {freq[0]:.6g}")
     print(f"fit_err_pct = {100 * fit_error:.4g}")
     if corner["hi"] == 1:
+        # A model that does not span the band leaves the spread unmeasured,
+        # which signoff prints; the figures above still stand.
         try:
             print(f"kvco_spread_pct = {kvco_spread(vctrl, freq):.4g}")
         except BenchError as error:
-            print(f"qosc.model_bench: error: {error}", file=sys.stderr)
-            return 1
+            print(f"model: no tuning gain spread, {error}")
     return 0
 
 

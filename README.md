@@ -69,15 +69,19 @@ The IP has no logic. en and hi are static levels buffered by inverters inside th
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make typical     # whole source at typical: 75 and 300 MHz, frequency, phase error, amplitude
 make layout      # the core's GDS from layout/tio_core.py, into build/gds/
-make check       # sizing tables, pytest, the layout, signoff run on every configuration in signoff/, the pending list
+make model       # model/qosc.va compiled by OpenVAF into build/model/
+make check       # sizing tables, pytest, the layout, the model, signoff run on every configuration in signoff/, the pending list
+make sweeps      # the model bench at every corner and range, recorded in doc/records/sweeps.csv
+make mismatch    # quad with 100 mismatch samples at typical, recorded in doc/records/mismatch.csv
+make datasheet   # doc/datasheet.md and its plots, from the last make check and the two records
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest and gdstk) and runs `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. On a clean clone with an empty HOME it took 1193 s of wall time on 8 cores, with pytest at 66 passed (the same run). `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib) and runs `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. On a clean clone with an empty HOME it took 1193 s of wall time on 8 cores, with pytest at 66 passed (the same run). `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
 ## Layout of the repository
 
@@ -85,10 +89,11 @@ make check       # sizing tables, pytest, the layout, signoff run on every confi
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gm_nauta, cap_bank, tio_core, ldo, bias, lobuf and the top qosc |
 | `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise, core and the mixer load |
-| `qosc/` | waveform measurement, run after each transient bench |
+| `qosc/` | waveform measurement run after each transient bench, the model bench, and the writer of the records |
+| `model/` | the Verilog-A model of the source (`qosc.va`) and its table reader |
 | `sizing/` | gm/ID and delay tables from kit sweeps (`make tables`) |
 | `signoff/` | sign-off configurations (`qosc.toml` for the whole source, `tio_core.toml` for the drawn core), the locked limits and the pending list |
 | `review/` | runs made once outside CI for the design review |
 | `layout/` | gdstk scripts of the drawn core: devices, transconductor and inverters, capacitor array, assembly |
-| `doc/` | design review table, notes on design failures and the layout picture |
+| `doc/` | the datasheet and its generator, the records of the long runs, design review table, notes on design failures and the layout picture |
 | `tests/` | pytest cases of the measurement code, and the planted faults in `tests/faults/` |
