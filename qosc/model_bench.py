@@ -318,11 +318,11 @@ def estimate_mhz(vgm, vgm_points, parameters, hi):
     return peak / (2 * math.pi * cap * vgm) / 1e6
 
 
-def run_model(folder, corner, card, vctrl, estimate_mhz, name):
+def run_model(folder, corner, card, vctrl, guess_mhz, name):
     # The loop starts from I at 0.3 V. The run is sized from an estimate that
     # can be far off in weak inversion, so a run too short for the measured
     # cycles is repeated four times longer, up to three times.
-    period = 1e-6 / estimate_mhz
+    period = 1e-6 / guess_mhz
     for attempt in range(4):
         tstop = (2 * MODEL_CYCLES + 60) * period * 2
         tstep = period / 200
