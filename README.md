@@ -87,7 +87,7 @@ make mismatch    # quad with 100 mismatch samples at typical, recorded in doc/re
 make datasheet   # doc/datasheet.md and its plots, from the last make check and the two records
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib) and runs `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. On a clean clone with an empty HOME it took 1193 s of wall time on 8 cores, with pytest at 66 passed (the same run). `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib) and runs `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. On a clean clone of commit d42cc0e with an empty HOME it took 1526 s of wall time on 8 cores. pytest passed 88 tests, both configurations ended SIGNOFF PASS, and every figure in `spec/values.csv` equalled that of the run the datasheet was made from. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
 ## Layout of the repository
 
