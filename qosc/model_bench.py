@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from qosc.measure import MeasureError, environment_number, quadrature, read_wave, tone
+from qosc.records import SWEEP_COLUMNS
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "qosc.osdi"
@@ -379,7 +380,7 @@ def sweep(folder, corner, card, vgm_table, vgm_points, parameters):
     kvco = np.gradient(freq, vctrl)
     with open(folder / "sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["corner", "range", "vctrl_v", "vgm_v", "freq_mhz", "kvco_mhz_per_v", "source"])
+        writer.writerow(SWEEP_COLUMNS)
         for (v, vgm, f), k in zip(rows, kvco):
             writer.writerow([corner["name"], "high" if corner["hi"] else "low", f"{v:.4f}", f"{vgm:.4f}",
                              "" if math.isnan(f) else f"{f:.4f}", "" if math.isnan(k) else f"{k:.3f}", "model"])

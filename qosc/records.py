@@ -38,7 +38,7 @@ def mismatch(values, out, command):
     rows = []
     with open(values, newline="") as handle:
         for entry in csv.DictReader(handle):
-            if entry["row"] not in ("phase_error", "amplitude_imbalance", "quad_on_frequency", "quad_vgm_settled"):
+            if entry["row"] not in ("phase_error", "amplitude_imbalance"):
                 continue
             words = entry["where"].split()
             if len(words) != 4 or words[2] != "sample":
@@ -47,8 +47,7 @@ def mismatch(values, out, command):
             hi = setting.split("=")[1]
             folder = spec / "quad" / f"{corner}_hi_{hi}_sample_{sample}"
             rows.append([entry["row"], RANGES[hi], corner, int(sample), entry["value"], entry["unit"], core_source(folder)])
-    samples = {(row[1], row[3]) for row in rows if row[0] == "phase_error"}
-    if not samples:
+    if not any(row[0] == "phase_error" for row in rows):
         raise SystemExit(f"records: no mismatch samples in {values}")
     header(out, command, "quad, typical corner, fixed-seed mismatch samples")
     writer = csv.writer(out, lineterminator="\n")
