@@ -1,22 +1,25 @@
 * pnoise: linear-oscillator estimate of phase noise at 1 MHz from 300 MHz, from .noise
 .include $ROOT/cells/qosc.spice
 .include $ROOT/benches/mixer_load.spice
+.param hi = 1
+.include $ROOT/benches/start_points.spice
 
-* The estimate follows the impulse-sensitivity form of the linear-oscillator
-* model: L = 10 log(G_rms^2 sum(i_n^2) / (2 q_max^2 dw^2)), with a sinusoidal
-* sensitivity (G_rms^2 = 1/2) at each of the four integrator outputs. ngspice
-* has no periodic noise analysis, so the noise currents are taken with the
-* outputs held at their common-mode level. This is an estimate, not a
-* simulation of the running oscillator's noise.
+* The estimate has two terms, both from .noise, so it stays a linear
+* oscillator estimate. Flicker noise of the core, upconverted by the running
+* oscillator, is in neither of them.
+* Core: the impulse-sensitivity form of the linear-oscillator model,
+* L = 10 log(G_rms^2 sum(i_n^2) / (2 q_max^2 dw^2)), with a sinusoidal
+* sensitivity (G_rms^2 = 1/2) at each of the four integrator outputs, noise
+* currents taken with the outputs held at their common-mode level.
+* Tuning: frequency follows vgm, so L = 10 log(K_vgm^2 S_vgm / (2 f_m^2)),
+* with K_vgm from two runs a few mV of vctrl apart and S_vgm from .noise at vgm
+* with the held core as load.
 
-* vctrl for 300 MHz at tt. At the other corners the source runs elsewhere
-* and the estimate is referred to 300 MHz by 20 log(300 MHz / f0).
-.param vctrl300 = 0.516
-
-* RUNNING SOURCE (amplitude, charge swing, frequency)
+* RUNNING SOURCE (amplitude, frequency, tuning gain, supply pushing)
+* vctrl comes from the chip's DAC, 2 kOhm, whose noise counts in the total.
 vvdd vdd 0 {vdd}
 iiref vdd iref 20u
-vvctrl vctrl_src 0 {vctrl300}
+vvctrl vctrl_src 0 {vstart_tt}
 rvctrl vctrl_src vctrl 2k
 vhi hi_src 0 {vdd}
 rhi hi_src hi 200
@@ -25,19 +28,24 @@ ren en_src en 200
 xrun vdd 0 iref vctrl en hi lo_ip lo_in lo_qp lo_qn qosc
 xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 
-* HELD CORE (noise currents and node capacitance)
-* Its own bias and regulator, so their noise reaches vgm as in the product.
-* Each output is held at the inverters' trip level (0.51 vgm at tt) through a
-* sense source. The noise current barely depends on the exact level.
-iirefh vdd irefh 20u
-xbiash vdd 0 irefh vbnh ildoh ibufh bias
-xldoh vdd 0 vctrl vgmh vgmh vbnh ildoh ldo
-xcoreh vgmh 0 vdd vdd vdd hip hin hqp hqn tio_core
-rbufh vdd ibufh 10k
-vhip hip 0 dc {1.02 * vctrl300} ac 1
-vhin hin 0 dc {1.02 * vctrl300}
-vhqp hqp 0 dc {1.02 * vctrl300}
-vhqn hqn 0 dc {1.02 * vctrl300}
+* HELD CORE (noise currents, node capacitance, vgm noise, supply rejection)
+* Its own bias and regulator on a supply of its own. Each output is held
+* near the inverters' trip level (0.51 vgm at tt) through a sense source,
+* and the noise current barely depends on the exact level. The 2 kOhm is
+* silent here, so vgm noise is the source's own; the DAC's share is added
+* from the gain between the vctrl pin and vgm.
+vvddh vddh 0 dc {vdd} ac 0
+iirefh vddh irefh 20u
+vvctrlh vctrlh_src 0 dc {vstart_tt} ac 0
+rvctrlh vctrlh_src vctrlh 2k noisy=0
+xbiash vddh 0 irefh vbnh ildoh ibufh bias
+xldoh vddh 0 vctrlh vgmh vgmh vbnh ildoh ldo
+xcoreh vgmh 0 vddh vddh vddh hip hin hqp hqn tio_core
+rbufh vddh ibufh 10k
+vhip hip 0 dc {1.02 * vstart_tt} ac 1
+vhin hin 0 dc {1.02 * vstart_tt}
+vhqp hqp 0 dc {1.02 * vstart_tt}
+vhqn hqn 0 dc {1.02 * vstart_tt}
 hsip sip 0 vhip 1
 hsin sin 0 vhin 1
 hsqp sqp 0 vhqp 1
@@ -46,42 +54,156 @@ vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
 
 .control
-* balanced equilibrium of the running core, the level its output crosses
+* START POINT
+* Results live in the constant plot, which every analysis keeps.
 op
-let vcm = v(xrun.ip)
-set vcm = "$&vcm"
+let start = v(vstart)
+let celsius = v(tsense)
+let supply = v(vdd)
+set start = "$&start"
+set celsius = "$&celsius"
+set supply = "$&supply"
+setplot const
+destroy all
+let vhold = 1.02 * $start
+alter vvctrl dc = $start
+alter vvctrlh dc = $start
+alter vhip dc = $&vhold
+alter vhin dc = $&vhold
+alter vhqp dc = $&vhold
+alter vhqn dc = $&vhold
 
-* amplitude and frequency of the running core
-tran 10p 320n 0 10p
-let vnode = v(xrun.ip)
-meas tran ta when vnode=$vcm rise=1 from=250n
-meas tran tb when vnode=$vcm rise=11 from=250n
-meas tran vmax max vnode from=250n to=320n
-meas tran vmin min vnode from=250n to=320n
-let f0 = 10 / (tb - ta)
-let amp = (vmax - vmin) / 2
+* RUNNING SOURCE
+* Three short runs from enable: at the start point, with vctrl 5 mV higher,
+* and with vdd 30 mV nearer 1.8 V. vgm settles within 0.13 us of enable, so
+* ten cycles are measured after 0.15 us.
+let tmeas = 20.05e-9 + 0.15e-6
+let tstop = tmeas + 12 / 300e6
+let tstep = 1 / (300e6 * 100)
+let dvctrl = 0.005
+let dvdd = 0.03
+if $supply > 1.9
+  let dvdd = -0.03
+end
+let freq = vector(3)
+let vgm = vector(3)
+let amp = 0
+let run = 0
+while run < 3
+  if run = 1
+    let vc = $start + dvctrl
+    alter vvctrl dc = $&vc
+  end
+  if run = 2
+    let vd = $supply + dvdd
+    alter vvctrl dc = $start
+    alter vvdd dc = $&vd
+  end
+  tran $&tstep $&tstop 0 $&tstep
+  let vi = v(lo_ip) - v(lo_in)
+  let ta = -1
+  let tb = -1
+  meas tran ta when vi=0 rise=1 from=$&tmeas
+  meas tran tb when vi=0 rise=11 from=$&tmeas
+  if ta < 0
+    echo "Error: pnoise: no oscillation in run $&run"
+    quit 1
+  end
+  if tb < ta
+    echo "Error: pnoise: fewer than ten cycles in run $&run"
+    quit 1
+  end
+  let vgm_run = 0
+  meas tran vgm_run avg v(xrun.vgm) from=$&ta to=$&tb
+  let freq[run] = 10 / (tb - ta)
+  let vgm[run] = vgm_run
 
-set f0 = "$&f0"
-set amp = "$&amp"
+* swing of one integrator output about its mean
+  if run = 0
+    let vmax = 0
+    let vmin = 0
+    meas tran vmax max v(xrun.ip) from=$&ta to=$&tb
+    meas tran vmin min v(xrun.ip) from=$&ta to=$&tb
+    let amp = (vmax - vmin) / 2
+  end
+  let freq_run = freq[run]
+  echo "pnoise: run $&run, frequency $&freq_run Hz, vgm $&vgm_run V"
+  destroy all
+  let run = run + 1
+end
+alter vvdd dc = $supply
+let kvgm = (freq[1] - freq[0]) / (vgm[1] - vgm[0])
+let pushing = (freq[2] - freq[0]) / dvdd
+let pushing_vgm = kvgm * (vgm[2] - vgm[0]) / dvdd
+let f0 = freq[0]
+
+* HELD CORE
+* Each analysis makes a new plot, so its results travel as shell variables.
 
 * node capacitance from the held core's admittance at f0
-ac lin 1 $f0 $f0
-let cnode = abs(imag(i(vhip))) / (2 * pi * $f0)
+ac lin 1 $&f0 $&f0
+let cnode = abs(imag(i(vhip))) / (2 * pi * f0)
 set cnode = "$&cnode"
+destroy all
+
+* supply rejection of the regulator at 1 MHz
+alter vhip acmag = 0
+alter vvddh acmag = 1
+ac lin 1 1e6 1e6
+let psrr = -db(v(vgmh))
+set psrr = "$&psrr"
+destroy all
+alter vvddh acmag = 0
 
 * noise current at each held output near f0
-* Each noise run makes a new plot, so the results travel as shell variables.
 set isum = 0
 foreach out sip sin sqp sqn
-  noise v($out) vnin lin 1 $f0 $f0
+  noise v($out) vnin lin 1 $&f0 $&f0
   let isum = $isum + onoise_spectrum^2
   set isum = "$&isum"
+  destroy all
 end
 
-let qmax = $cnode * $amp
+* vgm noise at 1 MHz, the source's own. Every contribution is written to
+* the run folder, so a silent resistor model shows.
+alter vvctrlh acmag = 1
+noise v(vgmh) vvctrlh lin 1 1e6 1e6 1
+let vgm_own = onoise_spectrum
+let vctrl_equivalent = inoise_spectrum
+set vgm_own = "$&vgm_own"
+set vctrl_equivalent = "$&vctrl_equivalent"
+print all > vgm_noise_contributions.txt
+destroy all
+
+* TERMS
+let psrr = $psrr
+let vgm_own = $vgm_own
+let vctrl_equivalent = $vctrl_equivalent
+let boltzmann = 1.380649e-23
+let dac_share = vgm_own / vctrl_equivalent * sqrt(4 * boltzmann * ($celsius + 273.15) * 2e3)
+let svgm = vgm_own^2 + dac_share^2
 let dw = 2 * pi * 1e6
-let pn = 10 * log10(0.5 * $isum / (2 * qmax^2 * dw^2)) + 20 * log10(300e6 / $f0)
-echo "pnoise: linear-oscillator estimate, f0 $f0 Hz, node $cnode F, swing $amp V, noise current $isum A2/Hz"
+let qmax = $cnode * amp
+let pn_core = 10 * log10(0.5 * $isum / (2 * qmax^2 * dw^2)) + 20 * log10(300e6 / f0)
+let pn_fm = 10 * log10(kvgm^2 * svgm / (2 * 1e6^2))
+let pn = 10 * log10(10^(pn_core / 10) + 10^(pn_fm / 10))
+echo "pnoise: linear-oscillator estimate from .noise at f0 $&f0 Hz, node $cnode F, swing $&amp V"
+echo "pnoise: flicker upconversion in the core is not included"
+let kvgm_mhz_v = kvgm / 1e6
+let vgm_noise_nv = 1e9 * vgm_own
+let vgm_dac_noise_nv = 1e9 * dac_share
+let vctrl_equivalent_nv = 1e9 * vctrl_equivalent
+let pushing_mhz_v = pushing / 1e6
+let pushing_vgm_mhz_v = pushing_vgm / 1e6
+echo "pn_core_dbc_hz = $&pn_core"
+echo "pn_fm_dbc_hz = $&pn_fm"
 echo "pn_dbc_hz = $&pn"
+echo "kvgm_mhz_v = $&kvgm_mhz_v"
+echo "vgm_noise_nv = $&vgm_noise_nv"
+echo "vgm_dac_noise_nv = $&vgm_dac_noise_nv"
+echo "vctrl_equivalent_nv = $&vctrl_equivalent_nv"
+echo "psrr_db = $&psrr"
+echo "pushing_mhz_v = $&pushing_mhz_v"
+echo "pushing_vgm_mhz_v = $&pushing_vgm_mhz_v"
 .endc
 .end

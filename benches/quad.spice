@@ -3,33 +3,9 @@
 .include $ROOT/benches/mixer_load.spice
 
 * TARGET AND FIRST GUESS
-* Starting control voltages come from quad runs of the extracted core at
-* each corner and range.
-* Only the supply, the temperature and hi reach a deck, and three corners
-* share 1.62 V, so the process is read from the kit's own oxide parameter
-* (ss 4.3 nm, tt 4.148 nm, ff 4.0 nm) and the temperature from a probe at the
-* operating point below. Any other corner starts from the typical point.
 .param ftarget = {hi > 0.5 ? 300e6 : 75e6}
-.param proc = {sw_tox_lv_corner > 4.2e-9 ? 1 : (sw_tox_lv_corner < 4.1e-9 ? -1 : 0)}
-.param vstart_tt = {hi > 0.5 ? 0.5063 : 0.4675}
-.param vstart_ss_cold = {hi > 0.5 ? 0.5656 : 0.5416}
-.param vstart_ss_hot = {hi > 0.5 ? 0.5595 : 0.5185}
-.param vstart_ff_hot = {hi > 0.5 ? 0.456 : 0.4027}
-.param vstart_ff_hot_low_vdd = {hi > 0.5 ? 0.4572 : 0.4031}
 .csparam ftarget = {ftarget}
-.csparam proc = {proc}
-.csparam supply = {vdd}
-.csparam vstart_tt = {vstart_tt}
-.csparam vstart_ss_cold = {vstart_ss_cold}
-.csparam vstart_ss_hot = {vstart_ss_hot}
-.csparam vstart_ff_hot = {vstart_ff_hot}
-.csparam vstart_ff_hot_low_vdd = {vstart_ff_hot_low_vdd}
-
-* TEMPERATURE PROBE
-* temper is not allowed in a .param, so a source reads it at the operating
-* point.
-btemp tsense 0 v=temper
-rtemp tsense 0 1meg
+.include $ROOT/benches/start_points.spice
 
 * SUPPLIES AND PINS
 vvdd vdd 0 {vdd}
@@ -48,38 +24,26 @@ xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 set wr_singlescale
 set wr_vecnames
 
-* CORNER
-* The operating point (en low, clamped) gives the temperature. Its plot is
-* dropped, so that the start point lives in the constant plot that every
-* search step keeps.
+* START POINT
+* The operating point (en low, clamped) gives the corner's start point. Its
+* plot is dropped, so that the start point lives in the constant plot that
+* every search step keeps.
 op
+let start = v(vstart)
 let celsius = v(tsense)
+set start = "$&start"
 set celsius = "$&celsius"
 setplot const
 destroy all
-let vstart = vstart_tt
-set corner = tt
-if proc > 0.5
-  let vstart = vstart_ss_hot
-  set corner = ss_hot
-  if $celsius < 0
-    let vstart = vstart_ss_cold
-    set corner = ss_cold
-  end
-end
-if proc < -0.5
-  let vstart = vstart_ff_hot
-  set corner = ff_hot
-  if supply < 1.8
-    let vstart = vstart_ff_hot_low_vdd
-    set corner = ff_hot_low_vdd
-  end
-end
-echo "quad: start point of $corner, $&vstart V ($celsius C, $&supply V)"
+let vstart = $start
+echo "quad: start point $&vstart V at $celsius C"
 
+* vgm is within 0.01 mV of its final value 0.13 us after enable at tt, so
+* the measured 20 cycles start after 0.15 us and four spare cycles. The
+* project row quad_vgm_settled holds every window to 1 mV.
 let ten = 20.05e-9
-let tstop = ten + 0.5e-6 + 30 / ftarget
-let tstep = 1 / (ftarget * 200)
+let tstop = ten + 0.15e-6 + 24 / ftarget
+let tstep = 1 / (ftarget * 100)
 let tfrom = tstop - 12 / ftarget
 
 * SECANT SEARCH ON LOG FREQUENCY

@@ -25,9 +25,13 @@ let ten = 20.05e-9
 * FIRST RUN
 * The period is unknown: ss_cold at vctrl 0.25 runs below 1 MHz. Lengthen
 * the run tenfold until two rising edges of I follow enable, up to 0.5 s.
-let tstop = 400e-9
+* The first try is short because at the top of the range it costs as much
+* as the measured run.
+let tstop = 100e-9
 let period = -1
-while tstop < 0.6
+let attempt = 0
+while attempt < 8
+  let attempt = attempt + 1
   let tstep = tstop / 4000
   let tfrom = ten + tstop / 4
   tran $&tstep $&tstop
@@ -44,6 +48,9 @@ while tstop < 0.6
   end
   destroy all
   let tstop = tstop * 10
+  if tstop > 0.5
+    let tstop = 0.5
+  end
 end
 if period < 0
   echo "tune: error: no oscillation within 0.5 s"
@@ -51,15 +58,15 @@ if period < 0
 end
 
 * MEASURED RUN
-* vgm comes back within 1 mV of its final value under 0.1 us after enable,
-* so 0.5 us leaves wide room before 60 cycles are measured at 200 points a
-* cycle. The project row tune_vgm_settled holds every window to it.
-let tstop = ten + 0.5e-6 + 70 * period
-if tstop < ten + 100 * period
-  let tstop = ten + 100 * period
+* vgm comes back within 0.01 mV of its final value 0.13 us after enable at
+* tt, so 0.15 us and a few spare cycles pass before 30 cycles are measured at
+* 100 points a cycle. The project row tune_vgm_settled holds every window to it.
+let tstop = ten + 0.15e-6 + 36 * period
+if tstop < ten + 45 * period
+  let tstop = ten + 45 * period
 end
 destroy all
-let tstep = period / 200
+let tstep = period / 100
 tran $&tstep $&tstop 0 $&tstep
 let vi = v(lo_ip) - v(lo_in)
 let vq = v(lo_qp) - v(lo_qn)

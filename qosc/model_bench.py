@@ -42,7 +42,7 @@ MAX_FIT_ERROR = 0.15
 # Runs
 MODEL_CYCLES = 30
 TRANSISTOR_CYCLES = 20
-TRANSISTOR_SETTLE = 0.2e-6
+TRANSISTOR_SETTLE = 0.15e-6
 T_ENABLE = 20.05e-9
 
 
@@ -235,7 +235,9 @@ destroy all
 # fundamental of the current that the fitted DC characteristic does not
 # account for is read as the node capacitance. The AC capacitance at rest
 # reads several percent off, because the input devices' channels and the
-# junctions under the node change across the cycle.
+# junctions under the node change across the cycle. Only the range being run
+# is read this way; the other range keeps its value at rest, which no run of
+# this corner uses.
 
 def static_current(parameters, index, x, y):
     peak = parameters["i_peak"][index]
@@ -244,18 +246,18 @@ def static_current(parameters, index, x, y):
 
 def capacitance(folder, corner, vgm_points, parameters):
     runs, plans = [], []
+    hi = corner["hi"]
+    name = "c_high" if hi else "c_low"
     for index, vgm in enumerate(vgm_points, start=1):
         amplitude = TRAJECTORY_SWING * vgm
-        for hi, name in ((0, "c_low"), (1, "c_high")):
-            freq = 1e6 * estimate_mhz(vgm, vgm_points, parameters, hi)
-            period = 1 / freq
-            record = f"trajectory_{index}_{hi}.txt"
-            plans.append((index, vgm, hi, name, freq, record))
-            runs.append(f"""alter vvgm dc = {vgm}
-alter vhi dc = {hi * corner['vdd']}
+        freq = 1e6 * estimate_mhz(vgm, vgm_points, parameters, hi)
+        period = 1 / freq
+        record = f"trajectory_{index}_{hi}.txt"
+        plans.append((index, vgm, freq, record))
+        runs.append(f"""alter vvgm dc = {vgm}
 alter @vvi[sin] = [ 0 {amplitude:.6g} {freq:.6g} 0 0 90 ]
 alter @vvq[sin] = [ 0 {amplitude:.6g} {freq:.6g} 0 0 0 ]
-tran {period / 200:.6g} {TRAJECTORY_CYCLES * period:.6g} 0 {period / 200:.6g}
+tran {period / 100:.6g} {TRAJECTORY_CYCLES * period:.6g} 0 {period / 100:.6g}
 let vin = v(qp) - v(qn)
 let vout = v(ip) - v(in)
 let idelivered = 2 * i(vvi)
@@ -267,8 +269,8 @@ destroy all
                               "".join(runs)))
     ngspice(deck, folder)
 
-    values = {"c_low": [], "c_high": []}
-    for index, vgm, hi, name, freq, record in plans:
+    values = {name: []}
+    for index, vgm, freq, record in plans:
         wave = read_table(folder / record, ["time", "vin", "vout", "idelivered"])
         t = wave["time"]
         t1 = TRAJECTORY_CYCLES / freq
@@ -422,8 +424,8 @@ def centre_vctrl(vctrl, freq, target):
 
 def run_transistors(folder, corner, vctrl, model_mhz):
     period = 1e-6 / model_mhz
-    tstop = T_ENABLE + TRANSISTOR_SETTLE + (TRANSISTOR_CYCLES + 12) * period
-    tstep = period / 200
+    tstop = T_ENABLE + TRANSISTOR_SETTLE + (TRANSISTOR_CYCLES + 6) * period
+    tstep = period / 100
     deck = folder / "transistor.sp"
     deck.write_text(f"""* transistors: whole source at the model's centre vctrl
 {transistor_header(folder)}.include {ROOT}/cells/qosc.spice
