@@ -30,8 +30,9 @@ build/model/qosc.osdi: model/qosc.va
 	openvaf $< -o $@
 
 # MAIN JOB
-# Whole source at the typical corner, 75 and 300 MHz, nominal devices
-typical:
+# Whole source at the typical corner, 75 and 300 MHz, nominal devices, with
+# the core from its layout
+typical: layout
 	signoff sim signoff/qosc.toml quad --corner tt --samples 0
 
 # TESTS AND SIGN-OFF

@@ -4,20 +4,24 @@
 .include $ROOT/benches/mixer_load.spice
 
 * TARGET AND FIRST GUESS
-* Both targets sit near the same vgm, because the low range has four times
-* the capacitance. One start serves every corner: the core alone runs in a
-* fraction of the whole circuit's time, so extra search steps are cheap.
+* Starting vgm from core runs at each corner and range
 .param ftarget = {hi > 0.5 ? 300e6 : 75e6}
-.param vstart = 0.95
 .csparam ftarget = {ftarget}
-.csparam vstart = {vstart}
+.include $ROOT/benches/start_points.spice
+.param vgm_tt = {hi > 0.5 ? 1.0349 : 0.95347}
+.param vgm_ss_cold = {hi > 0.5 ? 1.1575 : 1.1058}
+.param vgm_ss_hot = {hi > 0.5 ? 1.1464 : 1.0593}
+.param vgm_ff_hot = {hi > 0.5 ? 0.93136 : 0.8175}
+.param vgm_ff_hot_low_vdd = {hi > 0.5 ? 0.93343 : 0.81795}
+bvgmstart vgmstart 0 v={by_corner(vgm_tt, vgm_ss_cold, vgm_ss_hot, vgm_ff_hot, vgm_ff_hot_low_vdd)}
+rvgmstart vgmstart 0 1meg
 
 * SUPPLIES AND PINS
 * Above the regulator's unity-gain frequency its output looks like 1/gm of
 * the pass device, about 20 ohm at the core's 5 mA, so vgm is fed through that.
 vvdd vdd 0 {vdd}
 iiref vdd iref 20u
-vvgm vgm_src 0 {vstart}
+vvgm vgm_src 0 1
 rvgm vgm_src vgm 20
 vhi hi_src 0 {hi*vdd}
 rhi hi_src hi 200
@@ -33,14 +37,27 @@ xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 .control
 set wr_singlescale
 set wr_vecnames
+
+* START POINT
+* The operating point gives the corner's start. Its plot is dropped, so that
+* the start lives in the constant plot that every search step keeps.
+op
+let start = v(vgmstart)
+set start = "$&start"
+setplot const
+destroy all
+echo "core: start point $start V"
+
+* vgm comes through 20 ohm from a fixed source and settles within 0.1 us of
+* enable, so the 20 measured cycles start after 0.15 us and four spare cycles.
 let ten = 20.05e-9
-let tstop = ten + 0.2e-6 + 30 / ftarget
-let tstep = 1 / (ftarget * 200)
+let tstop = ten + 0.15e-6 + 24 / ftarget
+let tstep = 1 / (ftarget * 100)
 let tfrom = tstop - 12 / ftarget
 
 * SECANT SEARCH ON LOG FREQUENCY
 * The first step takes 2.9 per volt of vgm in ln f, the typical slope.
-let vg = vstart
+let vg = $start
 let slope = 2.9
 let vprev = -1
 let lnprev = 0
