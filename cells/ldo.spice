@@ -2,30 +2,41 @@
 
 * PMOS BIAS
 * ildo sinks 20 uA from this diode. The lvt current sources run at L = 1 um
-* and 0.66 uA per um, gm/ID 12 to 14. The tail keeps 0.23 V across it at
+* and 0.66 uA per um, gm/ID 9 to 14. The tail keeps 0.27 V across it at
 * vctrl 0.675 V and ss_cold, 1.62 V.
 xpbias ildo ildo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74
-xtail tail ildo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=17.4 as=17.4 pd=63.48 ps=63.48  ; 40 uA
+xtail tail ildo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=225 l=1 nf=15 ad=65.25 as=65.25 pd=233.7 ps=233.7  ; 150 uA
 
 * INPUT PAIR
-* 20 uA each at W/L = 80, gm/ID about 14 (270 uS). With Cc = 1.5 pF and the
-* divider's 1/2 the loop crosses unity near 10 MHz. The n-well sits on the
+* 75 uA each at W/L = 640, gm/ID 14 to 18 (1.1 to 1.3 mS). The pair's share
+* of vgm noise at 1 MHz is then 7 to 10 nV/sqrt(Hz). The n-well sits on the
 * common source because body effect would not fit at vctrl 0.675 V and 1.62 V.
 * L = 1 um for offset and drain conductance at the fold nodes.
-xinfb foldl fb tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
-xinct foldr vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
+xinfb foldl fb tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=677.12 ps=677.12
+xinct foldr vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=677.12 ps=677.12
+
+* SINK REFERENCE
+* The sinks get their own diode at their own L and current density, because
+* vbn comes from an L = 2 um diode at gm/ID 10 to 13, too high for a quiet
+* sink. Its noise reaches both fold nodes alike and cancels in the mirror.
+xsnksrc snkref ildo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=2 ad=4.35 as=4.35 pd=16.16 ps=16.16  ; 10 uA
+xsnkref snkref snkref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=6 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
 * FOLDING SINKS AND NMOS CASCODES
-* Sinks take 40 uA each (twice the bias diode), leaving about 18 uA in each
-* cascode branch. Fold nodes sit near 0.27 V, above the sinks' 0.2 V.
-xsinkl foldl vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
-xsinkr foldr vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=22.32 ps=22.32
+* Sinks take 95 uA each, leaving about 20 uA in each cascode branch. They
+* carry more current than the pair, so they run at gm/ID 6 to 9, and L = 6 um
+* keeps their flicker noise small at 1 MHz. Even so they are the largest share
+* of vgm noise (11 to 14 nV/sqrt(Hz)). They need 0.18 to 0.28 V, and the fold
+* nodes sit at 0.24 V (ss_cold) to 0.31 V (ff_hot), so a denser sink would
+* leave saturation at ff_hot.
+xsinkl foldl snkref vss vss sky130_fd_pr__nfet_01v8 w=71.25 l=6 nf=5 ad=20.66 as=20.66 pd=74.15 ps=74.15
+xsinkr foldr snkref vss vss sky130_fd_pr__nfet_01v8 w=71.25 l=6 nf=5 ad=20.66 as=20.66 pd=74.15 ps=74.15
 xcasnl mirror vcn foldl vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
 xcasnr pgate vcn foldr vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
 
 * PMOS CASCODE LOAD
-* Low-voltage cascode mirror. The pass gate must reach vdd less 0.38 V at
-* ff_hot light load, so both devices are wide (saturation 0.12 to 0.14 V).
+* Low-voltage cascode mirror. The pass gate must reach vdd less 0.35 V at
+* ff_hot light load, so both devices are wide (saturation 0.12 to 0.17 V).
 * The mirror devices stay at L = 0.5 um because their gate node is a pole.
 xloadl cascl mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74
 xloadr cascr mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74
@@ -35,7 +46,7 @@ xcaspr pgate vcp cascr vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=
 * CASCODE BIAS
 * Each diode runs at a higher current density than its cascode, so the device
 * under the cascode keeps its saturation voltage. The PMOS diode leaves the
-* mirror devices 0.12 to 0.18 V, which is their knee at ss_cold and a bit above
+* mirror devices 0.10 to 0.17 V, which is their knee at ss_cold and a bit above
 * it elsewhere.
 xvcnsrc vcn ildo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=2 ad=4.35 as=4.35 pd=16.16 ps=16.16  ; 10 uA
 xvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
@@ -44,24 +55,24 @@ xvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 nf=1 ad=0.51 as=0.
 
 * PASS DEVICE
 * Regular pfet_01v8 at L = 0.15 um. 300 um carries the clamped core's 5.5 mA at
-* ss_cold, 1.62 V, with the gate at 0.36 V and 0.27 V dropout. At ff_hot light
-* load it needs 0.38 V source-gate, still inside the load's reach.
+* ss_cold, 1.62 V, with the gate at 0.36 V and 0.27 V dropout. At the lightest
+* load (the divider alone, about 90 uA at ss) it still has 1.2 to 1.8 mS.
 xpass vgm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=317.4 ps=317.4
 
 * MILLER COMPENSATION
-* The 2.6 kOhm in series turns the right-half-plane zero into a left-half-plane
-* one near 40 MHz, above 1/gm of the pass device at light load (0.3 kOhm).
-* Bottom plate on vgm, the low-impedance side.
-xcc zero vgm sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF
-xrzero pgate zero vss sky130_fd_pr__res_high_po w=1 l=8
-
-* MINIMUM LOAD
-* Ten times the bias diode, 200 uA, so the pass device stays out of deep weak
-* inversion at vgm 0.5 V and ss_cold.
-xminload vgm vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=29 as=29 pd=105.8 ps=105.8
+* Cc grows with the pair's gm, so the loop still crosses unity at 7 to 12 MHz.
+* The zero resistor must stay above 1/gm of the pass device at the lightest
+* load (0.6 to 0.9 kOhm), or the zero moves into the right half-plane and
+* the gain margin at ss_hot falls below 13 dB. Bottom plate on vgm, the
+* low-impedance side.
+xcc zero vgm sky130_fd_pr__cap_mim_m3_1 w=55 l=55  ; 6.05 pF
+xrzero pgate zero vss sky130_fd_pr__res_high_po w=2 l=6.5
 
 * DIVIDER
-* Two identical legs of 154 squares, about 50 kOhm each.
-xrtop vsense fb vss sky130_fd_pr__res_high_po w=1 l=154
-xrbot fb vss vss sky130_fd_pr__res_high_po w=1 l=154
+* Two identical legs of 7.1 squares, about 2.5 kOhm each, so the divider's
+* noise at vgm stays at 8 to 11 nV/sqrt(Hz). The 5 kOhm string is also the
+* minimum load (100 uA at vgm 0.5 V), which keeps the pass device out of
+* deep weak inversion at ss_cold.
+xrtop vsense fb vss sky130_fd_pr__res_high_po w=2 l=14.2
+xrbot fb vss vss sky130_fd_pr__res_high_po w=2 l=14.2
 .ends
