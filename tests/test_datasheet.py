@@ -99,6 +99,26 @@ def test_garbled_values_line_fails():
         datasheet.read_values(CASES / "garbled_values.csv")
 
 
+def test_garbled_noise_line_fails():
+    with pytest.raises(datasheet.DatasheetError, match=r"tt/run.log:\d+: unparsed line 'psrr_db = 2x2.0'"):
+        datasheet.read_noise(CASES / "garbled_noise", ["tt"])
+
+
+# NOISE AND SUPPLY
+
+def test_noise_figures_by_corner():
+    noise = datasheet.read_noise(CASES / "qosc", ["tt", "ss_hot"])
+    assert list(noise) == ["tt", "ss_hot"]
+    assert noise["tt"]["pn_dbc_hz"] == -98.1 and noise["ss_hot"]["vgm_noise_nv"] == 20.8
+    assert "pushing_vgm_mhz_v" not in noise["ss_hot"]
+
+
+def test_noise_folder_of_unknown_corner_fails(tmp_path):
+    (tmp_path / "spec" / "pnoise" / "nokit_corner").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="names no known corner"):
+        datasheet.read_noise(tmp_path, ["tt"])
+
+
 # WHOLE DATASHEET
 
 def test_datasheet_from_small_runs(tmp_path):
@@ -116,5 +136,10 @@ def test_datasheet_from_small_runs(tmp_path):
     assert "| model | qosc model |" in table["model_agreement"]
     assert "SIGNOFF FAIL" in text and "commit not recorded" in text
     assert "commit 1234567" in text
+    noise = {line.split(" | ")[0].split("(`")[-1].rstrip("`)"): line for line in text.splitlines()
+             if line.startswith("| Phase noise") or line.startswith("| Supply") or line.startswith("| vctrl")}
+    assert noise["pn_dbc_hz"].endswith("| dBc/Hz | -98.1 | -99 |")
+    assert noise["pushing_vgm_mhz_v"].endswith("| MHz/V | 0.2 | not measured |")
+    assert "stays under 9.1 nV/sqrt(Hz)" in text
     for name in ("tuning", "startup", "phase_error", "regulator_loop"):
         assert (tmp_path / "plots" / f"{name}.png").stat().st_size > 1000
