@@ -45,7 +45,11 @@ check: tables test layout model
 	mkdir -p build/signoff
 	git rev-parse --short HEAD > build/signoff/commit.txt
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run $$config || status=1; \
+	  echo "check: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(PYTHON) -m qosc.run_times $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	echo "Pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"; \
 	exit $$status
 

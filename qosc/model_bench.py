@@ -328,7 +328,7 @@ def run_model(folder, corner, card, vctrl, guess_mhz, name):
     period = 1e-6 / guess_mhz
     for attempt in range(4):
         tstop = (2 * MODEL_CYCLES + 60) * period * 2
-        tstep = period / 200
+        tstep = period / 100
         deck = folder / f"{name}.sp"
         deck.write_text(f"""* model run
 vvctrl vctrl 0 {vctrl}
