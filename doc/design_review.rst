@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked cases by hand from the kit's model
 files and ran no simulation. A second reading of the plan against the
-specification added case R1. Each finding below is covered by a row of
+specification added case R1, and the reviews of the whole circuit and of
+the signed-off source added R2 to R13. The review of stage two added DR10
+to DR13. R8 (no power-down), R9 (leaves not drawn), R11 (skewed corners),
+DR10, DR12 and DR13 wait for the parts they concern and are on the pending
+list. Each finding below is covered by a row of
 ``signoff/qosc.toml`` or by a run made once outside CI, whose result is given
 with the command that made it. Figures are from the schematic at the corner
 named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
@@ -50,8 +54,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        5 uA, so the pass device is in weak inversion and the phase margin is
        15 to 20 degrees. Input pair short of headroom with its well at vdd.
      - high
-     - A designed minimum load of about 200 uA on vgm from the bias mirror.
-       Input pair's n-well on its common source.
+     - A designed minimum load on vgm, first a 200 uA sink from the bias
+       mirror and, since DR11, the divider itself (two 2.47 kOhm legs, about
+       100 uA at vgm 0.5 V). Input pair's n-well on its common source.
      - Rows ``regulator_phase_margin``, ``regulator_gain_margin`` (ldo_loop,
        worse of en high and en low, every corner, both ends).
    * - DR4
@@ -66,8 +71,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - tune at ss_cold, vctrl 0.25 V runs at kHz, so a run sized for MHz
        holds less than a cycle.
      - medium
-     - tune lengthens its first run tenfold until two rising edges follow
-       enable (up to 0.5 s), then runs 100 cycles at 200 points a cycle.
+     - tune lengthens its first run tenfold from 0.1 us until two rising
+       edges follow enable (up to 0.5 s), then measures 30 cycles at 100
+       points a cycle (R10).
      - Rows ``low_range_bottom``, ``high_range_bottom``, ``amplitude``,
        ``startup`` at ss_cold. ``signoff sim signoff/qosc.toml tune
        --schematic --corner ss_cold --at hi=0,1 --at vctrl=0.25`` found
@@ -207,6 +213,73 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - Rows ``high_range_top``, ``low_range_top`` on the extracted core. Run:
        ``signoff run signoff/qosc.toml`` (438.49 MHz at ss_hot hi 1, 135.31
        MHz at ss_hot hi 0). Note ``doc/failures/core_bottom_plate_load.md``.
+   * - DR11
+     - ldo_loop at ss_cold, vctrl 0.25 V, gain margin 15.9 dB. A feed-forward
+       capacitor across the top divider leg raises the feedback factor from
+       1/2 to 1 above its zero and takes the margin to about 9.9 dB. Four
+       times the input-pair gm at the same Miller capacitor costs 12 dB more.
+     - medium
+     - No feed-forward capacitor. Input pair 640/1 um at 75 uA a side
+       (1.1 to 1.3 mS, four times the old gm), Miller capacitor 6.05 pF so
+       that the loop still crosses unity at 6.7 to 12.1 MHz. The zero
+       resistor did not follow the pair's gm down, because 0.62 kOhm sat
+       below 1/gm of the pass device at the lightest load and put the zero
+       in the right half-plane (``doc/failures/ldo_zero_resistor_light_load.md``).
+       It is 1.26 kOhm. Divider legs of 2.47 kOhm carry the minimum load,
+       and the 200 uA sink is gone. The folding sinks are 71.25/6 um from a
+       diode of their own (``doc/failures/ldo_sink_noise.md``).
+     - Rows ``regulator_phase_margin`` and ``regulator_gain_margin`` at every
+       corner, both ends, en high and low. ``make check`` on b18b097 gave
+       at least 61.9 deg (ss_hot, vctrl 0.25 V) and 14.45 dB (ss_cold,
+       vctrl 0.675 V). Project row ``vgm_noise``.
+   * - R7
+     - pnoise took only the core's noise currents at f0. Frequency follows
+       vgm, so the regulator's noise at vgm is frequency noise.
+       ``signoff sim signoff/qosc.toml pnoise`` on 329a8d1 (the present
+       pnoise with the old regulator) gives a vgm noise of 63.7 (ss_cold)
+       to 79.8 (ss_hot) nV/sqrt(Hz) at 1 MHz without the DAC, a tuning
+       term of -87.7 (ff_hot_low_vdd) to -89.2 dBc/Hz (ss_hot) and a total
+       of -87.5 to -89.1 dBc/Hz, against a core term of -102.8 to
+       -115.9 dBc/Hz.
+     - high
+     - pnoise prints ``pn_core_dbc_hz``, ``pn_fm_dbc_hz`` and their power
+       sum ``pn_dbc_hz``, with K_vgm from two runs 5 mV of vctrl apart at
+       each corner's 300 MHz point and S_vgm from .noise at vgm with the held
+       core as load. The 2 kOhm at the vctrl pin is silent in
+       ``vgm_noise_nv`` and its share, ``vgm_dac_noise_nv``, is added back
+       from the gain between the pin and vgm. The regulator was made quiet
+       (DR11).
+     - Project rows ``vgm_noise`` (at most 25 nV/sqrt(Hz)) and
+       ``phase_noise_corners`` (at most -94 dBc/Hz). ``make check`` on
+       b18b097 gave 16.1 (ss_cold) to 20.8 nV/sqrt(Hz) (ss_hot) and
+       -97.1 (ff_hot) to -99.0 dBc/Hz (ss_hot). Each pnoise run writes
+       every .noise contribution at vgm to ``vgm_noise_contributions.txt``.
+       At tt in that run both divider legs give 6.18 nV/sqrt(Hz) (body)
+       and 1.62 (head) at vgm and the zero resistor 0.29 and 0.11, which is
+       4kTR of 2.47 kOhm through the noise gain, so the kit's res_high_po
+       makes noise here.
+   * - R10
+     - The clean-clone CI run took 1439 s. quad spent 3317 CPU-seconds and
+       tune 1540, mostly in a fixed 0.5 us wait for vgm at 200 points a
+       cycle, and the model fault reran the model bench at five corners.
+     - medium
+     - Benches wait 0.15 us after enable (vgm is within 0.01 mV of its final
+       value 0.13 us after enable at tt) and run at 100 points a cycle. tune
+       measures 30 cycles and starts its first run at 0.1 us. The model bench
+       reads only its own range's capacitance along the path. quad, pnoise
+       and the core bench start every corner from its own point, so each
+       nominal run converges in one step.
+     - The wall time of each configuration and the seconds of each bench are
+       printed by ``make check`` and recorded in the README. ``make check``
+       on b18b097 took 680 s (quad 891 s in 50 runs, tune 540 s, model
+       874 s, pnoise 421 s, faults 278 s of wall time).
+   * - R12
+     - ``make typical`` on a fresh clone stopped with "there is no file
+       build/gds/tio_core.gds", because it built nothing.
+     - medium
+     - ``make typical`` depends on ``layout``, and ``.ci/run`` runs it on
+       its clean checkout before ``make check``.
+     - Every CI run.
 
 Crossings
 ---------
