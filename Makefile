@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low_vdd
 
-.PHONY: all tables layout layout-png model typical test check review crossings mismatch sweeps datasheet clean
+.PHONY: all tables layout layout-png model typical test check review crossings pushing mismatch sweeps datasheet clean
 
 all: tables layout model
 
@@ -75,6 +75,12 @@ CROSSINGS_OUT ?= build/crossings
 crossings:
 	signoff sim review/crossings.toml tune --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/tune -j 2
 	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/ldo_loop -j 2
+
+# Supply pushing at each locked corner's 300 MHz point, split by the block
+# whose vdd pin takes the step, and the regulator's supply rejection from pnoise
+PUSHING_OUT ?= build/pushing
+pushing: layout
+	signoff sim review/pushing.toml pushing pnoise --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low_vdd --out $(PUSHING_OUT) -j 2
 
 # RECORDS TOO LONG FOR CI
 # Each writes a committed record under doc/records, failures included; the

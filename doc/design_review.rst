@@ -280,6 +280,39 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - ``make typical`` depends on ``layout``, and ``.ci/run`` runs it on
        its clean checkout before ``make check``.
      - Every CI run.
+   * - R13
+     - tune at tt, hi 1, vctrl 0.5063 V gave 297.93, 300.06 and 301.07 MHz
+       at vdd 1.62, 1.8 and 1.98 V, about 8.7 MHz/V, so a 1 mV supply tone
+       moves the carrier by about 8.7 kHz.
+     - medium
+     - The shares were found with ``make pushing`` (``review/pushing.toml``),
+       which steps the supply by 30 mV toward 1.8 V at each corner's 300 MHz
+       point with every block's vdd pin on a source of its own and steps all
+       but one block in turn. With the quiet regulator the share through vgm
+       fell from 0.81 to 2.07 MHz/V (the same run with the old regulator) to 0.18 to
+       0.51 MHz/V, because vgm now moves by only 0.27 to 0.63 mV per volt.
+       Nearly all the rest comes through the followers. At the top of the
+       integrator swing their current sources run out of headroom under vdd
+       (26 mV at ss_cold, 249 mV at tt), so the follower gain falls and the
+       part of its gate capacitance that it cancels loads the node. A higher
+       supply moves that knee away and the frequency rises. Lifting only the
+       followers' supply by 0.3 V cut their share from 8.09 to 1.13 MHz/V at
+       tt. Wider followers or sources do not fit under 1.62 V. An AC-coupled
+       follower gate with a bias that tracks vdd cut the total to 1.5 to
+       3.7 MHz/V in trial runs with an ideal bias, but it lowers the lo level
+       by about 0.28 V and adds a 3.5 MHz high-pass whose I/Q mismatch and
+       settling are unchecked, so it is not built. No row limits pushing.
+     - ``make pushing`` on 473201b: total 7.39 (tt), 10.20 (ss_cold), 13.64
+       (ss_hot), 0.64 (ff_hot, step down from 1.98 V) and 9.83 MHz/V
+       (ff_hot_low_vdd). Followers 8.09, 10.26, 13.49, 1.54 and 10.29 MHz/V,
+       core's vdd pin -0.91 to 0, bias 0, and the shares add up to the total
+       within 0.6 % except at ff_hot (4.8 % of 0.64 MHz/V). The regulator's
+       supply rejection at 1 MHz is 20.5 to 22.1 dB (``psrr_db`` of pnoise),
+       the same as before, because the loop gain at 1 MHz is held by the
+       unchanged crossing. Ripple near 1 MHz therefore reaches the frequency
+       through vgm at 57 to 68 MHz/V, which a chip's supply filtering must
+       cover. pnoise prints ``pushing_mhz_v`` and ``pushing_vgm_mhz_v`` at
+       every corner in CI.
 
 Crossings
 ---------
