@@ -27,37 +27,43 @@ The drawn core `tio_core` is 176.5 um by 190.2 um (33,584 um2, the `tio_core.are
 
 The transistor figures are from the whole circuit, loaded by the passive-mixer gates and measured by `qosc/measure.py`. The core is simulated from its layout as Magic extracts it (capacitance only), and the regulator, bias and buffers stay schematic with junction areas and estimated wire loads. The model figures are from `model/qosc.va`, whose parameters the model bench fits at each corner from DC sweeps of the extracted core and of the regulator.
 
-The corner figures come from `make check` on commit 0282807 (both configurations SIGNOFF PASS). signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds the core as Magic extracted it (its header reads "tio_core, extracted by Magic"), so the source column says which netlist the core was. The mismatch figures come from `make mismatch` on commit 24fdc05, 100 samples in each range.
+The corner figures come from `make check` on commit d5c0593 (both configurations SIGNOFF PASS), which is the run the datasheet was made from. signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds the core as Magic extracted it (its header reads "tio_core, extracted by Magic"), so the source column says which netlist the core was. The mismatch figures come from `make mismatch` on commit 473201b, 100 samples in each range (the tree then also held the uncommitted `make pushing` target and review text, which quad does not read).
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Quadrature phase error, 100 mismatch samples a range | at most 1.5 deg | 0.80 deg | tt, 75 MHz, sample 78 | extracted core |
-| Amplitude imbalance, 100 mismatch samples a range | at most 3 % | 0.86 % | tt, 75 MHz, sample 75 | extracted core |
-| Phase error, 20 mismatch samples (the signoff row) | at most 1.5 deg | 0.695 deg | tt, 75 MHz, sample 5 | extracted core |
+| Quadrature phase error, 100 mismatch samples a range | at most 1.5 deg | 0.79 deg | tt, 75 MHz, sample 96 | extracted core |
+| Amplitude imbalance, 100 mismatch samples a range | at most 3 % | 0.94 % | tt, 75 MHz, sample 82 | extracted core |
+| Phase error, 20 mismatch samples (the signoff row) | at most 1.5 deg | 0.73 deg | tt, 75 MHz, sample 15 | extracted core |
 | Phase error, nominal devices, every corner | at most 1.5 deg | 0.0047 deg | ss_cold, 300 MHz | extracted core |
-| Low range, frequency at vctrl 0.25 V | at most 50 MHz | 9.89 MHz | ff_hot | extracted core |
-| Low range, frequency at vctrl 0.675 V | at least 100 MHz | 135.3 MHz | ss_hot | extracted core |
-| High range, frequency at vctrl 0.25 V | at most 200 MHz | 29.3 MHz | ff_hot | extracted core |
-| High range, frequency at vctrl 0.675 V | at least 400 MHz | 438.5 MHz | ss_hot | extracted core |
-| Differential amplitude at the mixer gates | at least 150 mV | 168.9 mV | ff_hot_low_vdd, high range, vctrl 0.25 V | extracted core |
+| Low range, frequency at vctrl 0.25 V | at most 50 MHz | 10.0 MHz | ff_hot | extracted core |
+| Low range, frequency at vctrl 0.675 V | at least 100 MHz | 135.5 MHz | ss_hot | extracted core |
+| High range, frequency at vctrl 0.25 V | at most 200 MHz | 29.6 MHz | ff_hot | extracted core |
+| High range, frequency at vctrl 0.675 V | at least 400 MHz | 439.2 MHz | ss_hot | extracted core |
+| Differential amplitude at the mixer gates | at least 150 mV | 171.0 mV | ff_hot_low_vdd, high range, vctrl 0.25 V | extracted core |
 | Start-up to 90 % of final amplitude | at most 40 cycles | 0 cycles | every point | extracted core |
-| Power at the top of the high range | at most 18 mW | 11.0 mW | tt | extracted core |
-| Regulator phase margin, worse of en high and low | at least 45 deg | 68.8 deg | tt, vctrl 0.25 V | extracted core as load |
-| Regulator gain margin, worse of en high and low | at least 10 dB | 15.9 dB | ss_cold, vctrl 0.25 V | extracted core as load |
-| Model against transistors at each range's centre | at most 5 % | 3.6 % | ss_cold, 75 MHz | model and extracted core |
-| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -105.2 dBc/Hz | ss_hot | extracted core |
-| Tuning gain spread from 200 to 400 MHz (stretch) | at most 30 % | 8.4 % | ff_hot | model |
+| Power at the top of the high range | at most 18 mW | 11.33 mW | tt | extracted core |
+| Regulator phase margin, worse of en high and low | at least 45 deg | 61.9 deg | ss_hot, vctrl 0.25 V | extracted core as load |
+| Regulator gain margin, worse of en high and low | at least 10 dB | 14.45 dB | ss_cold, vctrl 0.675 V | extracted core as load |
+| Model against transistors at each range's centre | at most 5 % | 3.4 % | ss_cold, 75 MHz | model and extracted core |
+| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -97.1 dBc/Hz | ff_hot | extracted core |
+| Phase noise at 1 MHz, core and tuning terms with a 2 kOhm DAC, every corner (project row) | at most -94 dBc/Hz | -97.1 dBc/Hz | ff_hot | extracted core |
+| Noise of the source itself at vgm, 1 MHz (project row) | at most 25 nV/sqrt(Hz) | 20.8 nV/sqrt(Hz) | ss_hot | extracted core as load |
+| Tuning gain spread from 200 to 400 MHz (stretch) | at most 30 % | 8.3 % | ff_hot | model |
 | Drawn core alone in quadrature, every corner (`tio_core.toml`) | at most 1.5 deg | 0.0047 deg | ss_cold, 300 MHz | extracted core |
 
-Start-up reads 0 cycles because the enable clamp releases the loop from a full-swing state. The top of the high range at ss_hot has the least margin of any row, because the drawn bank loads the high-range node more than its budget allowed (R6 in `doc/design_review.rst`). The specification asks for power from the schematic, while signoff judges the power row on the extracted core. On the schematic core the same tune point gave 11.03 mW at typical (`signoff sim signoff/qosc.toml tune --corner tt --schematic --at hi=1 --at vctrl=0.675`).
+The phase-noise estimate has two terms. The core term, from the noise currents of the four integrator outputs, is -104.8 (ff_hot) to -116.1 dBc/Hz (ss_cold). The tuning term, from the noise at vgm times the tuning gain (609 to 863 MHz/V on vgm), is -97.9 to -99.6 dBc/Hz and sets the total. Flicker noise of the core upconverted by the running oscillator is in neither. A DAC on vctrl adds no more than the source's own noise while it stays under 8.1 nV/sqrt(Hz) at 1 MHz (the least over the corners, ss_cold). The regulator rejects supply noise at 1 MHz by 20.5 to 22.1 dB only, so supply ripple near 1 MHz reaches the frequency through vgm at about 60 MHz/V. Static supply pushing at 300 MHz is 0.64 (ff_hot, stepping down from 1.98 V) to 13.6 MHz/V (ss_hot), of which 0.18 to 0.55 MHz/V comes through vgm. Almost all the rest comes through the followers, whose current sources run out of headroom at the top of the swing (R13 in `doc/design_review.rst`, `doc/failures/lobuf_supply_pushing.md`).
+
+Start-up reads 0 cycles because the enable clamp releases the loop from a full-swing state. The top of the high range at ss_hot has the least margin of any row, because the drawn bank loads the high-range node more than its budget allowed (R6 in `doc/design_review.rst`). The specification asks for power from the schematic, while signoff judges the power row on the extracted core. On the schematic core the same tune point gave 11.36 mW at typical (`signoff sim signoff/qosc.toml tune --corner tt --schematic --at hi=1 --at vctrl=0.675` on d5c0593).
 
 The planted faults are caught in the same runs. `divider_gain` (regulator gain 1.5) fails `high_range_top` on the transistors and, as `divider_gain_model`, the model's own top of the high range (`model_high_range_top`), because the model reads its vgm table from the regulator. `bank_polarity` (bank Q switched by hi, drawn in the layout script) fails `high_range_top`, and `bank_via` (one switched unit's via left out of the layout) fails LVS.
 
 ## Model
 
-`model/qosc.va` holds two modules, compiled by OpenVAF (`make model`). `qosc_regulator` is vgm against vctrl as a six-point table, simulated on the regulator with the core as its load, so the divider gain and the dropout are in it. `nauta_integrator` is the differential output current of one transconductor against its differential input and output, an odd polynomial of seventh order in both (20 terms) at six values of vgm, into the node capacitance of the selected range. The capacitance is read with I and Q driven in quadrature along the oscillation's own path, because the capacitance at rest misses how the input devices' channels change across the cycle. The model bench (`qosc/model_bench.py`, bench `model` in `signoff/qosc.toml`) fits these at each corner, sweeps the model over the whole control range, and runs the whole circuit on transistors at the model's 75 or 300 MHz point. The fit is poor in deep weak inversion, so at ss_cold the model gives no oscillation for vctrl below 0.34 V. There the transistors still run, at 33 kHz (low range) and 118 kHz (high range) at vctrl 0.25 V. Those sweep points stay in `doc/records/sweeps.csv` without a frequency. The four versions tried before the agreement row held are in `doc/failures/model_agreement_attempts.md`.
+`model/qosc.va` holds two modules, compiled by OpenVAF (`make model`). `qosc_regulator` is vgm against vctrl as a six-point table, simulated on the regulator with the core as its load, so the divider gain and the dropout are in it. `nauta_integrator` is the differential output current of one transconductor against its differential input and output, an odd polynomial of seventh order in both (20 terms) at six values of vgm, into the node capacitance of the selected range. The capacitance is read with I and Q driven in quadrature along the oscillation's own path, because the capacitance at rest misses how the input devices' channels change across the cycle. The model bench (`qosc/model_bench.py`, bench `model` in `signoff/qosc.toml`) fits these at each corner, sweeps the model over the whole control range, and runs the whole circuit on transistors at the model's 75 or 300 MHz point. The fit is poor in deep weak inversion, so at ss_cold the model gives no oscillation for vctrl below 0.34 V. There the transistors still run, at 34 kHz (low range) and 121 kHz (high range) at vctrl 0.25 V (`make check` on d5c0593). Those sweep points stay in `doc/records/sweeps.csv` without a frequency. The four versions tried before the agreement row held are in `doc/failures/model_agreement_attempts.md`.
 
-Nothing is pending: `signoff/pending` lists no open item.
+## Open items
+
+Every row of the specification is met at every corner. `signoff/pending` lists what stage two has not built yet: the power-down mode, the drawing of the regulator, bias and buffers and of the whole macro, the vector-projection phase shifter with its logic and logic fault, and the skewed process corners, where the core stops at the bottom of the control range at fs, 85 C. `make check` prints the list after the runs.
 
 ## Pins
 
@@ -78,16 +84,37 @@ The IP has no logic. en and hi are static levels buffered by inverters inside th
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make typical     # whole source at typical: 75 and 300 MHz, frequency, phase error, amplitude
+make typical     # the core's layout, then the whole source at typical: 75 and 300 MHz, frequency, phase error, amplitude
 make layout      # the core's GDS from layout/tio_core.py, into build/gds/
 make model       # model/qosc.va compiled by OpenVAF into build/model/
 make check       # sizing tables, pytest, the layout, the model, signoff run on every configuration in signoff/, the pending list
 make sweeps      # the model bench at every corner and range, recorded in doc/records/sweeps.csv
 make mismatch    # quad with 100 mismatch samples at typical, recorded in doc/records/mismatch.csv
 make datasheet   # doc/datasheet.md and its plots, from the last make check and the two records
+make pushing     # supply pushing at every corner's 300 MHz point, split by block (review run)
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib) and runs `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. On a clean clone of commit d42cc0e with an empty HOME it took 1526 s of wall time on 8 cores. pytest passed 88 tests, both configurations ended SIGNOFF PASS, and every figure in `spec/values.csv` equalled that of the run the datasheet was made from. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+
+The times below are from `make check` on commit d5c0593 on 8 cores, against the clean-clone run on 96eb4ce before the benches were shortened.
+
+| Part | 96eb4ce | d5c0593 |
+|---|---|---|
+| `signoff run signoff/qosc.toml`, spec | 866 s | 327 s |
+| `signoff run signoff/qosc.toml`, faults | 405 s | 219 s |
+| `signoff run signoff/tio_core.toml` | 129 s | 24 s |
+| whole `.ci/run` or `make check` | 1439 s (`.ci/run`) | 584 s (`make check`) |
+
+| Bench | Runs | CPU-seconds on 96eb4ce | CPU-seconds on d5c0593 |
+|---|---|---|---|
+| quad | 50 | 3317 | 822 |
+| tune | 20 | 1540 | 504 |
+| model | 10 | not recorded | 721 |
+| pnoise | 5 | not recorded | 353 |
+| ldo_loop | 10 | not recorded | 23 |
+| tune, faults divider_gain and bank_polarity | 5 each | not recorded | 121 and 121 |
+| model, fault divider_gain_model | 5 | not recorded | 396 |
+| core (`tio_core.toml`) | 10 | not recorded | 108 |
 
 ## Layout of the repository
 
