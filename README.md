@@ -96,25 +96,25 @@ make pushing     # supply pushing at every corner's 300 MHz point, split by bloc
 
 `bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
-The times below are from `make check` on commit d5c0593 on 8 cores, against the clean-clone run on 96eb4ce before the benches were shortened.
+The times below are from `bash .ci/run` on a clean clone of commit 401f0bb with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone run on 96eb4ce before the benches were shortened. pytest passed 95 tests, both configurations ended SIGNOFF PASS, and every figure in `spec/values.csv` of both configurations equalled that of the run the datasheet was made from.
 
-| Part | 96eb4ce | d5c0593 |
+| Part | 96eb4ce | 401f0bb |
 |---|---|---|
-| `signoff run signoff/qosc.toml`, spec | 866 s | 327 s |
-| `signoff run signoff/qosc.toml`, faults | 405 s | 219 s |
-| `signoff run signoff/tio_core.toml` | 129 s | 24 s |
-| whole `.ci/run` or `make check` | 1439 s (`.ci/run`) | 584 s (`make check`) |
+| `signoff run signoff/qosc.toml`, spec | 866 s | 324 s |
+| `signoff run signoff/qosc.toml`, faults | 405 s | 212 s |
+| `signoff run signoff/tio_core.toml` | 129 s | 22 s |
+| whole `.ci/run`, main job included | 1439 s | 610 s |
 
-| Bench | Runs | CPU-seconds on 96eb4ce | CPU-seconds on d5c0593 |
+| Bench | Runs | CPU-seconds on 96eb4ce | CPU-seconds on 401f0bb |
 |---|---|---|---|
-| quad | 50 | 3317 | 822 |
-| tune | 20 | 1540 | 504 |
-| model | 10 | not recorded | 721 |
-| pnoise | 5 | not recorded | 353 |
-| ldo_loop | 10 | not recorded | 23 |
-| tune, faults divider_gain and bank_polarity | 5 each | not recorded | 121 and 121 |
-| model, fault divider_gain_model | 5 | not recorded | 396 |
-| core (`tio_core.toml`) | 10 | not recorded | 108 |
+| quad | 50 | 3317 | 862 |
+| tune | 20 | 1540 | 530 |
+| model | 10 | not recorded | 603 |
+| pnoise | 5 | not recorded | 366 |
+| ldo_loop | 10 | not recorded | 19 |
+| tune, faults divider_gain and bank_polarity | 5 each | not recorded | 114 and 117 |
+| model, fault divider_gain_model | 5 | not recorded | 364 |
+| core (`tio_core.toml`) | 10 | not recorded | 101 |
 
 ## Layout of the repository
 
