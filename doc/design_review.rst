@@ -270,9 +270,10 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        and the core bench start every corner from its own point, so each
        nominal run converges in one step.
      - The wall time of each configuration and the seconds of each bench are
-       printed by ``make check`` and recorded in the README. ``make check``
-       on b18b097 took 680 s (quad 891 s in 50 runs, tune 540 s, model
-       874 s, pnoise 421 s, faults 278 s of wall time).
+       printed by ``make check`` and recorded in the README. ``bash .ci/run``
+       on a clean clone of 401f0bb took 610 s with the main job (quad 862 s
+       in 50 runs, tune 530 s, model 603 s, pnoise 366 s, qosc faults 212 s
+       of wall time).
    * - R12
      - ``make typical`` on a fresh clone stopped with "there is no file
        build/gds/tio_core.gds", because it built nothing.
