@@ -30,8 +30,8 @@ ren en_src en 200
 
 * CORE, BUFFERS AND MIXER LOAD
 xcore vgm 0 vdd en hi ip in qp qn tio_core
-xbias vdd 0 iref vbn ildo ibuf bias
-xbuf vdd 0 ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn lobuf
+xbias vdd 0 iref vbn ildo ibuf 0 vdd pdb enc bias
+xbuf vdd 0 ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn 0 pdb lobuf
 xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 
 .control

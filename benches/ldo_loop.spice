@@ -13,12 +13,12 @@ vhi hi_drive 0 {vdd}
 rhi hi_drive hi 1k
 
 * BLOCKS
-xbias vdd 0 iref vbn ildo ibuf bias
-xldo vdd 0 ctrl vgm vsense vbn ildo ldo
-xcore vgm 0 vdd en hi ip in qp qn tio_core
+xbias vdd 0 iref vbn ildo ibuf 0 en pdb enc bias
+xldo vdd 0 ctrl vgm vsense vbn ildo 0 pdb ldo
+xcore vgm 0 vdd enc hi ip in qp qn tio_core
 
 * BUFFERS AND MIXER LOAD
-xbuf vdd 0 ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn lobuf
+xbuf vdd 0 ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn 0 pdb lobuf
 xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 
 * TIAN PROBE

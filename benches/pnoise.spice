@@ -25,7 +25,7 @@ vhi hi_src 0 {vdd}
 rhi hi_src hi 200
 ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 200
-xrun vdd 0 iref vctrl en hi lo_ip lo_in lo_qp lo_qn qosc
+xrun vdd 0 iref vctrl en hi 0 lo_ip lo_in lo_qp lo_qn qosc
 xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 
 * HELD CORE (noise currents, node capacitance, vgm noise, supply rejection)
@@ -38,8 +38,8 @@ vvddh vddh 0 dc {vdd} ac 0
 iirefh vddh irefh 20u
 vvctrlh vctrlh_src 0 dc {vstart_tt} ac 0
 rvctrlh vctrlh_src vctrlh 2k noisy=0
-xbiash vddh 0 irefh vbnh ildoh ibufh bias
-xldoh vddh 0 vctrlh vgmh vgmh vbnh ildoh ldo
+xbiash vddh 0 irefh vbnh ildoh ibufh 0 vddh pdbh ench bias
+xldoh vddh 0 vctrlh vgmh vgmh vbnh ildoh 0 pdbh ldo
 xcoreh vgmh 0 vddh vddh vddh hip hin hqp hqn tio_core
 rbufh vddh ibufh 10k
 vhip hip 0 dc {1.02 * vstart_tt} ac 1

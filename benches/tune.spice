@@ -14,7 +14,7 @@ rhi hi_src hi 200
 ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 200
 
-xdut vdd 0 iref vctrl en hi lo_ip lo_in lo_qp lo_qn qosc
+xdut vdd 0 iref vctrl en hi 0 lo_ip lo_in lo_qp lo_qn qosc
 xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 
 .control

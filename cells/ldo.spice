@@ -1,4 +1,12 @@
-.subckt ldo vdd vss vctrl vgm vsense vbn ildo
+.subckt ldo vdd vss vctrl vgm vsense vbn ildo pd pdb
+
+* POWER-DOWN SWITCHES
+* ildo to vdd turns off every PMOS source fed from it (tail, sink and
+* cascode references), the pass gate goes to vdd and vgm to vss, so no node
+* of the core floats. All three are minimum devices off in normal operation.
+xpdildo ildo pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdgate pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdvgm vgm pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 12 pF to vss in about 20 ns
 
 * PMOS BIAS
 * ildo sinks 20 uA from this diode. The lvt current sources run at L = 1 um

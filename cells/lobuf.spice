@@ -1,7 +1,17 @@
 * Output buffers: four PMOS source followers from the integrator outputs to
 * the mixer gates, each in its own n-well tied to its source (no body effect).
 
-.subckt lobuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn
+.subckt lobuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn pd pdb
+
+* POWER-DOWN SWITCHES
+* The current sources' gates go to vdd and each output to vss, so the mixer
+* switches are held off. The four pulldowns are identical, because each adds
+* its drain to a node that sets quadrature.
+xpdibuf ibuf pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdip lo_ip pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdin lo_in pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdqp lo_qp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdqn lo_qn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CURRENT SOURCES
 * ibuf sinks 100 uA from the diode. Each source is five diodes wide, 500 uA.

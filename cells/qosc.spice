@@ -2,13 +2,13 @@
 * estimated wire loads between them. The core's own wiring comes from its
 * extracted layout.
 
-.subckt qosc vdd vss iref vctrl en hi lo_ip lo_in lo_qp lo_qn
+.subckt qosc vdd vss iref vctrl en hi pd lo_ip lo_in lo_qp lo_qn
 
 * BLOCKS
-xbias vdd vss iref vbn ildo ibuf bias
-xldo vdd vss vctrl vgm vgm vbn ildo ldo
-xcore vgm vss vdd en hi ip in qp qn tio_core
-xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn lobuf
+xbias vdd vss iref vbn ildo ibuf pd en pdb enc bias
+xldo vdd vss vctrl vgm vgm vbn ildo pd pdb ldo
+xcore vgm vss vdd enc hi ip in qp qn tio_core
+xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn pd pdb lobuf
 
 * WIRE LOADS BETWEEN BLOCKS
 * Core to buffers about 40 um, buffers to the mixer about 100 um, regulator

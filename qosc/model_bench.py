@@ -128,7 +128,7 @@ iiref vdd iref 20u
 vvctrl vctrl 0 {VCTRL_BOTTOM}
 ven en 0 {corner['vdd']}
 vhi hi 0 {corner['hi'] * corner['vdd']}
-xdut vdd 0 iref vctrl en hi lo_ip lo_in lo_qp lo_qn qosc
+xdut vdd 0 iref vctrl en hi 0 lo_ip lo_in lo_qp lo_qn qosc
 xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 .control
 set wr_singlescale
@@ -165,8 +165,8 @@ vhi hi 0 {corner['hi'] * corner['vdd']}
 vvi ip in dc 0 ac 1 sin(0 0 1e6 0 0 90)
 vvq qp qn dc 0 sin(0 0 1e6 0 0 0)
 xcore vgm vss vdd en hi ip in qp qn tio_core
-xbias vdd vss iref vbn ildo ibuf bias
-xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn lobuf
+xbias vdd vss iref vbn ildo ibuf vss vdd pdb enc bias
+xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn vss pdb lobuf
 xload lo_ip lo_in lo_qp lo_qn vss mixer_load
 {wire_loads()}.control
 set wr_singlescale
@@ -437,7 +437,7 @@ vhi hi_src 0 {corner['hi'] * corner['vdd']}
 rhi hi_src hi 200
 ven en_src 0 pwl(0 0 20n 0 20.1n {corner['vdd']})
 ren en_src en 200
-xdut vdd 0 iref vctrl en hi lo_ip lo_in lo_qp lo_qn qosc
+xdut vdd 0 iref vctrl en hi 0 lo_ip lo_in lo_qp lo_qn qosc
 xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 .control
 set wr_singlescale

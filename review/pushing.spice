@@ -21,10 +21,10 @@ ven en_src 0 pwl(0 0 20n 0 20.1n {vdd})
 ren en_src en 200
 
 * BLOCKS
-xbias vdd_bias 0 iref vbn ildo ibuf bias
-xldo vdd_ldo 0 vctrl vgm vgm vbn ildo ldo
-xcore vgm 0 vdd_core en hi ip in qp qn tio_core
-xbuf vdd_buf 0 ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn lobuf
+xbias vdd_bias 0 iref vbn ildo ibuf 0 en pdb enc bias
+xldo vdd_ldo 0 vctrl vgm vgm vbn ildo 0 pdb ldo
+xcore vgm 0 vdd_core enc hi ip in qp qn tio_core
+xbuf vdd_buf 0 ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn 0 pdb lobuf
 xload lo_ip lo_in lo_qp lo_qn 0 mixer_load
 
 * WIRE LOADS
