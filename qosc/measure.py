@@ -11,6 +11,10 @@ QUAD_TARGET_MHZ = {0: 75.0, 1: 300.0}
 MIN_ROWS = 10
 MIN_AMPLITUDE_V = 1e-3
 STARTUP_FRACTION = 0.9
+WAKE_BAND = 0.01
+POWER_DOWN_WINDOW_S = 0.2e-6
+SETTLE_S = 0.15e-6
+EDGE_GUARD_S = 1e-9
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
 
@@ -83,6 +87,27 @@ def read_enable(path):
     return number(tokens[0], path)
 
 
+EVENTS = ("enable", "pd_rise", "en_fall", "pd_fall", "en_rise", "misuse")
+
+
+def read_events(path, names=EVENTS):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no events file")
+    tokens = path.read_text().split()
+    if len(tokens) % 2:
+        raise MeasureError(f"{path}: names and values do not pair up")
+    events = {}
+    for name, value in zip(tokens[::2], tokens[1::2]):
+        if name in events:
+            raise MeasureError(f"{path}: event {name} given twice")
+        events[name] = number(value, f"{path}: {name}")
+    missing = [name for name in names if name not in events]
+    if missing:
+        raise MeasureError(f"{path}: missing event {', '.join(missing)}")
+    return events
+
+
 # WAVEFORM ARITHMETIC
 
 def rising_crossings(t, v):
@@ -92,10 +117,12 @@ def rising_crossings(t, v):
     return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def cycle_window(t, v, cycles, start=None):
+def cycle_window(t, v, cycles, start=None, stop=None):
     crossings = rising_crossings(t, v)
     if start is not None:
         crossings = crossings[crossings > start]
+    if stop is not None:
+        crossings = crossings[crossings < stop]
     if len(crossings) < cycles + 2:
         raise MeasureError(
             f"no steady oscillation: {len(crossings)} rising crossings of I after enable, "
@@ -151,8 +178,9 @@ def drift_pct(first, second):
 
 # MEASUREMENTS
 
-def quadrature(t, vi, vq, cycles, start=None, max_freq_drift_pct=0.2, max_amp_drift_pct=1.0):
-    t0, t1 = cycle_window(t, vi, cycles, start)
+def quadrature(t, vi, vq, cycles, start=None, max_freq_drift_pct=0.2, max_amp_drift_pct=1.0,
+               stop=None):
+    t0, t1 = cycle_window(t, vi, cycles, start, stop)
     freq = cycles / (t1 - t0)
     tone_i = tone(t, vi, freq, t0, t1)
     tone_q = tone(t, vq, freq, t0, t1)
@@ -216,6 +244,61 @@ def startup_cycles(t, v, t_enable, freq, amplitude, t_end=None, fraction=STARTUP
     return k + 0.5 + share
 
 
+def settling_time(t, v, t_from, t_to, band, window):
+    """Time from t_from until v stays within band (a fraction) of its mean over the last window before t_to."""
+    final = mean(t, v, t_to - window, t_to)
+    middle = t_to - window / 2
+    change = abs(mean(t, v, middle, t_to) - mean(t, v, t_to - window, middle))
+    if change > band / 4 * abs(final):
+        raise MeasureError(f"not settled: {change:.3g} of change over the final window before {t_to:g} s")
+    inside = (t >= t_from) & (t <= t_to)
+    outside = np.nonzero(inside & (np.abs(v - final) > band * abs(final)))[0]
+    if len(outside) == 0:
+        return 0.0, final
+    last = t[outside[-1]]
+    if last >= t_to - window:
+        raise MeasureError(
+            f"not settled within {band:.0%} of {final:.4g} before {t_to:g} s (last outside at {last:g} s)")
+    return last - t_from, final
+
+
+def power_down(wave, events, cycles, window=POWER_DOWN_WINDOW_S, settle=SETTLE_S,
+               max_freq_drift_pct=0.2, max_amp_drift_pct=1.0):
+    t, vi, vq = wave["time"], wave["vi"], wave["vq"]
+    order = [events[name] for name in ("enable", "pd_rise", "en_fall", "pd_fall", "en_rise")]
+    if any(later <= earlier for earlier, later in zip(order, order[1:])) or order[-1] >= t[-1]:
+        raise MeasureError(f"events out of order or past the record: {order}")
+    misuse = events["misuse"] != 0
+    if events["pd_fall"] - events["pd_rise"] < window or events["en_rise"] - events["pd_fall"] < 2 * window:
+        raise MeasureError("power-down or wake stretch shorter than its measuring windows")
+
+    # fresh start, before pd rises
+    fresh = quadrature(t, vi, vq, cycles, events["enable"] + settle, max_freq_drift_pct, max_amp_drift_pct,
+                       stop=events["pd_rise"])
+
+    # current drawn in power-down, at its end
+    out = {"freq_mhz": fresh["freq"] / 1e6, "amp_mv": 1e3 * min(fresh["amp_i"], fresh["amp_q"])}
+    # Windows end a little before the next edge, which the interpolation would reach.
+    pd_end = events["pd_fall"] - EDGE_GUARD_S
+    wake_end = events["en_rise"] - EDGE_GUARD_S
+    out["pd_current_ua"] = 1e6 * mean(t, wave["ipin"], pd_end - window, pd_end)
+
+    # wake, and the current with en low once vgm has settled
+    wake, _ = settling_time(t, wave["vgm"], events["pd_fall"], wake_end, WAKE_BAND, window)
+    out["wake_time_us"] = 1e6 * wake
+    if not misuse:
+        out["en_low_current_ma"] = 1e3 * mean(t, wave["ipin"], wake_end - window, wake_end)
+
+    # restart, against the fresh start
+    restart_from = events["pd_fall"] if misuse else events["en_rise"]
+    again = quadrature(t, vi, vq, cycles, restart_from + settle, max_freq_drift_pct, max_amp_drift_pct)
+    out["mode_freq_err_pct"] = 100.0 * abs(again["freq"] / fresh["freq"] - 1.0)
+    out["mode_amp_err_pct"] = max(drift_pct(fresh[name], again[name]) for name in ("amp_i", "amp_q"))
+    out["vgm_drift_mv"] = 1e3 * max(drift(t, wave["vgm"], result["t0"], result["t1"], cycles)
+                                    for result in (fresh, again))
+    return out
+
+
 # COMMAND LINE
 
 def environment_number(name):
@@ -272,14 +355,22 @@ def figures(bench, folder, cycles, max_freq_drift_pct, max_amp_drift_pct):
     return out
 
 
+def power_down_figures(folder, cycles, max_freq_drift_pct, max_amp_drift_pct):
+    folder = Path(folder)
+    wave = read_wave(folder / "wave.txt", ("vi", "vq", "vgm", "ipin"))
+    events = read_events(folder / "events.txt")
+    return power_down(wave, events, cycles, max_freq_drift_pct=max_freq_drift_pct,
+                      max_amp_drift_pct=max_amp_drift_pct)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m qosc.measure")
-    parser.add_argument("bench", choices=("quad", "tune"))
+    parser.add_argument("bench", choices=("quad", "tune", "pdown"))
     parser.add_argument("--cycles", type=int, help="cycles measured (20 for quad, 60 for tune)")
     parser.add_argument("--max-freq-drift-pct", type=float, default=0.2)
     parser.add_argument("--max-amp-drift-pct", type=float, default=1.0)
     args = parser.parse_args(argv)
-    cycles = {"quad": 20, "tune": 60}[args.bench] if args.cycles is None else args.cycles
+    cycles = {"quad": 20, "tune": 60, "pdown": 30}[args.bench] if args.cycles is None else args.cycles
 
     try:
         if cycles < 2:
@@ -287,7 +378,10 @@ def main(argv=None):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
-        out = figures(args.bench, folder, cycles, args.max_freq_drift_pct, args.max_amp_drift_pct)
+        if args.bench == "pdown":
+            out = power_down_figures(folder, cycles, args.max_freq_drift_pct, args.max_amp_drift_pct)
+        else:
+            out = figures(args.bench, folder, cycles, args.max_freq_drift_pct, args.max_amp_drift_pct)
     except MeasureError as error:
         print(f"qosc.measure {args.bench}: error: {error}", file=sys.stderr)
         return 1

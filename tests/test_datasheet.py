@@ -107,10 +107,18 @@ def test_garbled_noise_line_fails():
 # NOISE AND SUPPLY
 
 def test_noise_figures_by_corner():
-    noise = datasheet.read_noise(CASES / "qosc", ["tt", "ss_hot"])
-    assert list(noise) == ["tt", "ss_hot"]
+    noise = datasheet.read_noise(CASES / "qosc", ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"])
+    assert list(noise) == ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"]
     assert noise["tt"]["pn_dbc_hz"] == -98.1 and noise["ss_hot"]["vgm_noise_nv"] == 20.8
     assert "pushing_vgm_mhz_v" not in noise["ss_hot"]
+
+
+@pytest.mark.parametrize("read", [datasheet.read_noise, datasheet.read_power_down])
+def test_missing_corner_fails(read):
+    corners = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"]
+    assert list(read(CASES / "missing_corner", corners[:4])) == corners[:4]
+    with pytest.raises(datasheet.DatasheetError, match="no run folder for corner ff_hot_low_vdd"):
+        read(CASES / "missing_corner", corners)
 
 
 def test_noise_folder_of_unknown_corner_fails(tmp_path):
@@ -138,8 +146,12 @@ def test_datasheet_from_small_runs(tmp_path):
     assert "commit 1234567" in text
     noise = {line.split(" | ")[0].split("(`")[-1].rstrip("`)"): line for line in text.splitlines()
              if line.startswith("| Phase noise") or line.startswith("| Supply") or line.startswith("| vctrl")}
-    assert noise["pn_dbc_hz"].endswith("| dBc/Hz | -98.1 | -99 |")
-    assert noise["pushing_vgm_mhz_v"].endswith("| MHz/V | 0.2 | not measured |")
-    assert "stays under 9.1 nV/sqrt(Hz)" in text
+    assert noise["pn_dbc_hz"].endswith("| dBc/Hz | -98.1 | -98.6 | -99 | -97.1 | -97.1 |")
+    assert noise["pushing_vgm_mhz_v"].endswith("| MHz/V | 0.2 | 0.5 | not measured | 0.3 | 0.4 |")
+    assert "stays under 8.1 nV/sqrt(Hz)" in text
+    power_down = {line.split("(`")[-1].split("`)")[0]: line for line in text.splitlines()
+                  if line.startswith("| ") and "(`" in line and "| uA |" in line or "| mA |" in line}
+    assert power_down["pd_current_ua"].endswith("| uA | 0.1 | 0.2 | 0.6 | 0.4 | 0.5 |")
+    assert power_down["en_low_current_ma"].endswith("| mA | 4.1 | 4.2 | not measured | 4.4 | 4.5 |")
     for name in ("tuning", "startup", "phase_error", "regulator_loop"):
         assert (tmp_path / "plots" / f"{name}.png").stat().st_size > 1000
