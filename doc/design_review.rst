@@ -6,9 +6,9 @@ specification and the plan. They worked cases by hand from the kit's model
 files and ran no simulation. A second reading of the plan against the
 specification added case R1, and the reviews of the whole circuit and of
 the signed-off source added R2 to R13. The review of stage two added DR10
-to DR13. R8 (no power-down), R9 (leaves not drawn), R11 (skewed corners),
-DR10, DR12 and DR13 wait for the parts they concern and are on the pending
-list. Each finding below is covered by a row of
+to DR13, and the review of the quiet tuning supply R14 to R16. R9 (leaves
+not drawn), DR12 and DR13 wait for the parts they concern and are on the
+pending list. Each finding below is covered by a row of
 ``signoff/qosc.toml`` or by a run made once outside CI, whose result is given
 with the command that made it. Figures are from the schematic at the corner
 named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
@@ -314,6 +314,42 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        through vgm at 57 to 68 MHz/V, which a chip's supply filtering must
        cover. pnoise prints ``pushing_mhz_v`` and ``pushing_vgm_mhz_v`` at
        every corner in CI.
+   * - R8
+     - No way to turn the source off. With en low at tt (hi 1, vctrl 0.46 V)
+       it drew 4.27 mA on 05be41d, more than running, because the clamp
+       fights the core's inverters.
+     - medium
+     - A pin ``pd``. The bias block makes pd_b and opens a series switch at
+       the iref pin, and pulls the mirror gates to vss. The regulator pulls
+       ildo to vdd, which stops every PMOS source fed from it, the pass gate
+       to vdd and vgm to vss. The buffers pull their current-source gates to
+       vdd and the four outputs to vss through identical 1 um switches. The
+       core's enable is gated in the bias block (en and not pd), so the
+       drawn core keeps its pins and its clamp holds ip whenever pd is high.
+       The pass device had to move to L = 0.18 um, because at L = 0.15 um
+       it alone leaked 13 uA at ff_hot (``doc/failures/ldo_pass_leakage.md``).
+     - Project rows ``pd_current``, ``wake_time``, ``mode_frequency`` and
+       ``mode_amplitude`` (bench ``pdown``) at every corner.
+       ``signoff sim signoff/qosc.toml pdown`` on c46aede gave 0.42 (ss_cold)
+       to 2.33 uA (ff_hot), a wake of 0.66 to 0.87 us (ss_cold), and the
+       restart within 0.002 % of frequency and 0.0002 % of amplitude of the
+       fresh start. The misuse, pd released with en already high,
+       ``signoff sim signoff/qosc.toml pdown --corner tt,ss_hot --at
+       misuse=1`` on c46aede, starts at 300.37 MHz and 764.5 mV (tt) and
+       300.39 MHz and 693.0 mV (ss_hot), the same as the fresh start.
+       After the change ldo_loop gave at least 60.1 deg (ss_hot, vctrl
+       0.25 V) and 13.24 dB (ss_cold, vctrl 0.675 V), against 61.9 deg and
+       14.45 dB before. With the switches alone (e8ced04, pass device not
+       yet changed) ss_cold at vctrl 0.675 V gave 14.54 dB.
+   * - DR10
+     - pd high at any corner with iref fed from vdd, as in every bench. With
+       iref switched to vss the pin still draws 20 uA, twice the 10 uA row.
+     - high
+     - The switch at the iref pin is in series and opens in power-down. The
+       pdown bench feeds iref from a PMOS mirror on a supply of its own and
+       counts the pin's current with that of vdd.
+     - Row ``pd_current`` at every corner (figures under R8). The pin's
+       share is the mirror's leakage into an open switch.
 
 Crossings
 ---------

@@ -74,6 +74,7 @@ Every row of the specification is met at every corner. `signoff/pending` lists w
 | vctrl | input | 0.25 to 0.675 V | tuning, vgm = 2 vctrl, high impedance |
 | hi | input | CMOS | 1 selects 200 to 400 MHz, 0 selects 50 to 100 MHz |
 | en | input | CMOS | 1 runs, 0 clamps ip to vss so each start is defined |
+| pd | input | CMOS | 1 powers the whole source down, 0 runs; release it with en low |
 | lo_ip, lo_in | output | about 0.6 to 1.6 V | in-phase pair, to the mixer gates |
 | lo_qp, lo_qn | output | about 0.6 to 1.6 V | quadrature pair, lags I by 90 degrees |
 
