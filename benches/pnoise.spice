@@ -80,6 +80,9 @@ alter vhqn dc = $&vhold
 let tmeas = 20.05e-9 + 0.15e-6
 let tstop = tmeas + 12 / 300e6
 let tstep = 1 / (300e6 * 100)
+let stretch = 1
+let attempt = 0
+set judged = 0
 let dvctrl = 0.005
 let dvdd = 0.03
 if $supply > 1.9
@@ -105,6 +108,70 @@ while run < 3
   let tb = -1
   meas tran ta when vi=0 rise=1 from=$&tmeas
   meas tran tb when vi=0 rise=11 from=$&tmeas
+
+* FIRST RUN
+* Corners off the locked five start from the typical point (sf and fs read
+* as tt), so run 0 is judged before it counts. Too few cycles double its
+* window, up to five times. More than 3 % off 300 MHz takes one secant step
+* at 6 per volt of vctrl in ln f (as quad), and run 0 is made again there.
+  set action = 0
+  if $judged = 0
+    set action = 1
+    if tb > ta
+      if ta > 0
+        let lnf = ln(10 / (tb - ta) / 300e6)
+        let first_mhz = 10 / (tb - ta) / 1e6
+        echo "pnoise: first run at vctrl $start V, $&first_mhz MHz"
+        set lnf = "$&lnf"
+        set judged = 1
+        set action = 0
+        if abs(lnf) > 0.03
+          set action = 2
+        end
+        if stretch > 1
+          set action = 2
+        end
+      end
+    end
+  end
+  if $action = 1
+    if attempt < 5
+      destroy all
+      let attempt = attempt + 1
+      let stretch = 2 * stretch
+      let tstop = tmeas + stretch * 12 / 300e6
+      let tstep = stretch / (300e6 * 100)
+      echo "pnoise: fewer than ten cycles at the start point, window of $&stretch times 12 cycles"
+      continue
+    end
+  end
+  if $action = 2
+    destroy all
+    let vstep = $start - ($lnf) / 6
+    if vstep > 0.675
+      let vstep = 0.675
+    end
+    if vstep < 0.25
+      let vstep = 0.25
+    end
+    set start = "$&vstep"
+    let vhold = 1.02 * $start
+    alter vvctrl dc = $start
+    alter vvctrlh dc = $start
+    alter vhip dc = $&vhold
+    alter vhin dc = $&vhold
+    alter vhqp dc = $&vhold
+    alter vhqn dc = $&vhold
+
+* The step may fall short of 300 MHz, so the measured window after it is
+* 15 cycles of 300 MHz instead of 12.
+    let stretch = 1
+    let tstop = tmeas + 15 / 300e6
+    let tstep = 1 / (300e6 * 100)
+    echo "pnoise: one secant step to vctrl $start V"
+    continue
+  end
+
   if ta < 0
     echo "Error: pnoise: no oscillation in run $&run"
     quit 1
