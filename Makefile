@@ -69,12 +69,18 @@ review:
 	$(PYTHON) review/switch_ron.py tt ff_hot ff_hot_low_vdd ff_cold_low_vdd
 
 # Corners beyond the locked five, from review/crossings.toml: tune at both ends
-# of both ranges (core and buffers), ldo_loop at both ends (regulator and bias)
+# of both ranges (core and buffers), ldo_loop at both ends (regulator and bias),
+# and pnoise at the skewed corners. Every bench runs even when one before it
+# fails, and the status is kept.
 CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ss_cold_high_vdd,ff_hot_rc_high,ff_hot_low_vdd_rc_high,ff_cold_low_vdd
+SKEWED := sf_hot,sf_cold,fs_hot,fs_cold
 CROSSINGS_OUT ?= build/crossings
-crossings:
-	signoff sim review/crossings.toml tune --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/tune -j 2
-	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS) --out $(CROSSINGS_OUT)/ldo_loop -j 2
+crossings: layout
+	status=0; \
+	signoff sim review/crossings.toml tune --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/tune -j 2 || status=1; \
+	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/ldo_loop -j 2 || status=1; \
+	signoff sim review/crossings.toml pnoise --corner $(SKEWED) --out $(CROSSINGS_OUT)/pnoise -j 2 || status=1; \
+	exit $$status
 
 # Supply pushing at each locked corner's 300 MHz point, split by the block
 # whose vdd pin takes the step, and the regulator's supply rejection from pnoise

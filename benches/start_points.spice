@@ -4,7 +4,9 @@
 * share 1.62 V, so the process is read from the kit's own oxide parameter
 * (ss 4.3 nm, tt 4.148 nm, ff 4.0 nm). temper is not allowed in a .param, so
 * a source picks the point at the operating point. Any other corner starts
-* from the typical point.
+* from the typical point. sf and fs keep the typical oxide, so they read as tt
+* at every supply and temperature, and each bench that uses these points
+* searches or steps from there.
 .param proc = {sw_tox_lv_corner > 4.2e-9 ? 1 : (sw_tox_lv_corner < 4.1e-9 ? -1 : 0)}
 .param vstart_tt = {hi > 0.5 ? 0.5063 : 0.4675}
 .param vstart_ss_cold = {hi > 0.5 ? 0.5656 : 0.5416}
