@@ -274,6 +274,31 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        on a clean clone of 401f0bb took 610 s with the main job (quad 862 s
        in 50 runs, tune 530 s, model 603 s, pnoise 366 s, qosc faults 212 s
        of wall time).
+   * - R11
+     - tune at fs, 1.62 V, 85 C, passives low (``fs_hot``), vctrl 0.25 V
+       (vgm 0.494 V): the oscillation dies out after enable in both ranges.
+       At fs, -40 C, passives high (``fs_cold``) it runs at 129.6 mV (hi 0)
+       and 130.5 mV (hi 1) against 150 mV. At 85 C the pfets of every
+       inverter, fast in the kit's fs, pull the outputs' trip point to 0.888
+       of vgm, where they have 55 mV across them and run in triode, and
+       their gds exceeds the cross-coupled pair's excess over the diode pair.
+     - medium
+     - None in the core, which is drawn and signed off. Both ranges give at
+       least 150 mV at every skewed corner from vctrl 0.3 V, so the control
+       range guaranteed at sf and fs is 0.3 to 0.675 V, and both bands lie
+       inside it. A mend needs a cross-coupled pair about 1.5 times as wide
+       (b about 1.6) with the bank resized, see
+       ``doc/failures/skew_fs_bottom.md``. The case stays in
+       ``signoff/pending`` until the datasheet states the range or the core
+       is mended.
+     - ``make crossings`` holds sf_hot, sf_cold, fs_hot and fs_cold (tune,
+       ldo_loop and pnoise). ``signoff sim review/crossings.toml tune
+       --corner fs_hot --at hi=0,1 --at vctrl=0.275,0.3,0.325,0.35`` on the
+       tree of a57c013 gives 157.5 mV (hi 0, 16.01 MHz) and 156.5 mV (hi 1,
+       46.61 MHz) at 0.3 V and 37.5 mV (hi 0) at 0.275 V. The same with
+       ``--corner fs_cold --at vctrl=0.275,0.3`` gives 199.3 and 200.3 mV at
+       0.275 V. The operating point of the core alone is from
+       ``review/core_bias.py``.
    * - R12
      - ``make typical`` on a fresh clone stopped with "there is no file
        build/gds/tio_core.gds", because it built nothing.
@@ -325,8 +350,8 @@ transistors (ss with res and cap low, ff with res and cap high). They are
 listed in ``review/crossings.toml``, which includes ``signoff/qosc.toml`` and
 adds only its own corners, so CI never runs them. ``make crossings`` runs tune
 at both ends of both ranges (core and buffers) and ldo_loop at both ends of
-the control range (regulator and bias) at each of them. The figures below are
-from
+the control range (regulator and bias) at each of them, and pnoise at the
+skewed corners below. The figures below are from
 
 .. code-block:: sh
 
@@ -416,3 +441,132 @@ core each switched bottom-plate node carries about 116 fF to vss (the sixteen
 met3 plates and their wiring), which the transmission gate puts on the output
 in the high range, and each output gains about 85 fF of its own. The low
 range, where the switch grounds the bottom plates, moves by only 5 %.
+
+Skewed process
+~~~~~~~~~~~~~~
+
+The kit's sf and fs move the nfet and the pfet apart. In its fs the lvt nfet
+is slow and the lvt pfet fast (``parameters_fet_fs.spice``), and sf is the
+reverse. We run both at 1.62 V, hot with the passives low and cold with them
+high (``sf_hot``, ``sf_cold``, ``fs_hot``, ``fs_cold`` in
+``review/crossings.toml``). Both keep the typical oxide, so
+``benches/start_points.spice`` reads them as tt and every bench starts from
+the typical point. The tune figures are from
+
+.. code-block:: sh
+
+   signoff sim review/crossings.toml tune --corner sf_hot,sf_cold,fs_hot,fs_cold -j 2
+
+on 9413b6c, and the ldo_loop figures from the same command with ``ldo_loop``
+on the tree of a57c013, with the core from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, vdd, temp, res and cap
+     - High range top / bottom (MHz)
+     - Low range top / bottom (MHz)
+     - Ratio of tops
+     - Least amplitude (mV)
+     - Phase / gain margin (deg, dB)
+     - ibuf (V)
+   * - sf_hot
+     - sf, 1.62 V, 85 C, low
+     - 522.8 / 14.30
+     - 183.7 / 4.74
+     - 2.85
+     - 393.9
+     - 62.8 / 16.5
+     - 0.688
+   * - sf_cold
+     - sf, 1.62 V, -40 C, high
+     - 521.2 / 0.265
+     - 152.8 / 0.073
+     - 3.41
+     - 368.4
+     - 73.2 / 15.7
+     - 0.560
+   * - fs_hot
+     - fs, 1.62 V, 85 C, low
+     - 557.1 / none
+     - 204.3 / none
+     - 2.73
+     - none at vctrl 0.25 V, 764.8 at 0.675 V
+     - 71.2 / 19.0
+     - 0.907
+   * - fs_cold
+     - fs, 1.62 V, -40 C, high
+     - 619.8 / 0.606
+     - 190.8 / 0.172
+     - 3.25
+     - 129.6
+     - 71.5 / 14.6
+     - 0.786
+
+The oscillation dies out at fs_hot, vctrl 0.25 V in both ranges, and fs_cold
+runs there under the 150 mV of the amplitude row (R11,
+``doc/failures/skew_fs_bottom.md``). Every other figure of tune and ldo_loop
+is met. Both ranges give at least 150 mV at every skewed corner from vctrl
+0.3 V, where the bottoms are at most 16.0 MHz (low range) and 46.6 MHz (high
+range, both at fs_hot), so the bands are covered between 0.3 and 0.675 V.
+The highest power is 10.8 mW (fs_cold, top of the high range). sf_cold leaves
+the bias mirror's drain at 0.560 V, lower than the 0.603 V of ss_cold.
+
+pnoise at the skewed corners ran on dbd03da:
+
+.. code-block:: sh
+
+   signoff sim review/crossings.toml pnoise --corner sf_cold,sf_hot,fs_hot,fs_cold
+
+Its first run is judged before it counts. sf_cold needed a window twice as
+long to show ten cycles, and sf_hot, sf_cold and fs_hot took one secant step
+from the typical start point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First run (MHz at vctrl 0.5063 V)
+     - f0 (MHz, vctrl V)
+     - Phase noise, core / tuning / total (dBc/Hz)
+     - K_vgm (MHz/V)
+     - vgm noise (nV/sqrt(Hz))
+     - Pushing, total / through vgm (MHz/V)
+   * - sf_hot
+     - 289.4
+     - 297.8, 0.5123
+     - -105.5 / -98.56 / -97.76
+     - 704.6
+     - 20.13
+     - 14.36 / 0.31
+   * - sf_cold
+     - 211.0
+     - 318.1, 0.5649
+     - -110.2 / -98.00 / -97.75
+     - 934.9
+     - 16.15
+     - 11.28 / 0.93
+   * - fs_hot
+     - 318.6
+     - 304.0, 0.4963
+     - -104.5 / -98.22 / -97.30
+     - 731.5
+     - 20.17
+     - 12.40 / 0.33
+   * - fs_cold
+     - 302.5
+     - 302.5, 0.5063
+     - -109.0 / -98.10 / -97.76
+     - 943.8
+     - 15.71
+     - 11.51 / 0.41
+
+Every corner meets ``vgm_noise`` and ``phase_noise_corners``. The step uses
+6 per volt of vctrl in ln f, so at sf_cold, where the slope is about 7, it
+lands 6 % above 300 MHz. The core term is scaled to 300 MHz, but the tuning
+term is taken with K_vgm at f0. At tt the bench takes no extra run and gives the same figures as before the
+change (-98.088 dBc/Hz, 793.54 MHz/V, 18.012 nV/sqrt(Hz), ``signoff sim
+signoff/qosc.toml pnoise --corner tt`` on 9413b6c and on dbd03da). Pushing
+there is 7.36 MHz/V, against 7.39 MHz/V from ``make pushing`` on 473201b
+(R13), before the power-down devices.
