@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low_vdd
 
-.PHONY: all tables layout layout-png model typical test check review crossings pushing mismatch sweeps datasheet clean
+.PHONY: all tables layout layout-png model typical test check review crossings pushing below-range mismatch sweeps datasheet clean
 
 all: tables layout model
 
@@ -81,6 +81,12 @@ crossings:
 PUSHING_OUT ?= build/pushing
 pushing: layout
 	signoff sim review/pushing.toml pushing pnoise --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low_vdd --out $(PUSHING_OUT) -j 2
+
+# The whole source with pd and en low at vctrl 0 to 0.2 V, below the control
+# range, where the regulator may limit-cycle
+BELOW_RANGE_OUT ?= build/below_range
+below-range: layout
+	signoff sim review/below_range.toml below_range --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low_vdd --at vctrl=0,0.05,0.1,0.2 --out $(BELOW_RANGE_OUT) -j 2
 
 # RECORDS TOO LONG FOR CI
 # Each writes a committed record under doc/records, failures included; the
