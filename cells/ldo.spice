@@ -63,8 +63,8 @@ xvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 nf=1 ad=0.51 as=0.
 
 * PASS DEVICE
 * Regular pfet_01v8 at L = 0.15 um. 300 um carries the clamped core's 5.5 mA at
-* ss_cold, 1.62 V, with the gate at 0.36 V and 0.27 V dropout. At the lightest
-* load (the divider alone, about 90 uA at ss) it still has 1.2 to 1.8 mS.
+* ss_cold, 1.62 V, with the gate at 0.36 V and 0.27 V dropout. The lightest
+* load is the divider and the minimum-load sink, about 190 uA at ss.
 xpass vgm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=317.4 ps=317.4
 
 * MILLER COMPENSATION
@@ -76,11 +76,18 @@ xpass vgm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 p
 xcc zero vgm sky130_fd_pr__cap_mim_m3_1 w=55 l=55  ; 6.05 pF
 xrzero pgate zero vss sky130_fd_pr__res_high_po w=2 l=6.5
 
+* MINIMUM LOAD
+* Below the control range the pass device carries almost nothing, and the
+* first stage then drives vgm through Cc alone, a positive loop that relaxes
+* at 1.6 to 2.3 MHz near vctrl 0 with the divider as the only load. In triode
+* near 0 V this sink still gives vgm 0.66 to 1.28 mS, about half the pair's gm
+* or more, so that loop stays under unity gain and vgm settles down to vctrl 0.
+xminload vgm vbn vss vss sky130_fd_pr__nfet_01v8 w=50 l=2 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8  ; 100 uA
+
 * DIVIDER
 * Two identical legs of 7.1 squares, about 2.5 kOhm each, so the divider's
-* noise at vgm stays at 8 to 11 nV/sqrt(Hz). The 5 kOhm string is also the
-* minimum load (100 uA at vgm 0.5 V), which keeps the pass device out of
-* deep weak inversion at ss_cold.
+* noise at vgm stays at 8 to 11 nV/sqrt(Hz). The 5 kOhm string also carries
+* 100 uA at vgm 0.5 V, half of the minimum load.
 xrtop vsense fb vss sky130_fd_pr__res_high_po w=2 l=14.2
 xrbot fb vss vss sky130_fd_pr__res_high_po w=2 l=14.2
 .ends
