@@ -92,6 +92,7 @@ make sweeps      # the model bench at every corner and range, recorded in doc/re
 make mismatch    # quad with 100 mismatch samples at typical, recorded in doc/records/mismatch.csv
 make datasheet   # doc/datasheet.md and its plots, from the last make check and the two records
 make pushing     # supply pushing at every corner's 300 MHz point, split by block (review run)
+make below-range # the whole source with pd and en low at vctrl 0 to 0.2 V, every corner (review run)
 ```
 
 `bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
