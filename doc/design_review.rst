@@ -375,6 +375,19 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        counts the pin's current with that of vdd.
      - Row ``pd_current`` at every corner (figures under R8). The pin's
        share is the mirror's leakage into an open switch.
+   * - R15
+     - The datasheet's noise table had a column only for the corners with a
+       pnoise run folder, so a corner whose run was missing dropped out of
+       the table instead of failing.
+     - low
+     - ``doc/datasheet.py`` reads the figures of pnoise and pdown for every
+       corner of the configuration, in the lock's order, and fails with the
+       name of a corner that has no run folder. A missing figure inside a
+       folder still reads "not measured".
+     - pytest ``test_missing_corner_fails`` on
+       ``tests/cases/datasheet/missing_corner`` (pnoise and pdown without
+       ff_hot_low_vdd), and the whole small datasheet with a column for each
+       of the five corners.
 
 Crossings
 ---------

@@ -63,7 +63,9 @@ The planted faults are caught in the same runs. `divider_gain` (regulator gain 1
 
 ## Open items
 
-Every row of the specification is met at every corner. `signoff/pending` lists what stage two has not built yet: the power-down mode, the drawing of the regulator, bias and buffers and of the whole macro, the vector-projection phase shifter with its logic and logic fault, and the skewed process corners, where the core stops at the bottom of the control range at fs, 85 C. `make check` prints the list after the runs.
+Every row of the specification is met at every corner. `signoff/pending` lists what stage two has not built yet: the drawing of the regulator, bias and buffers and of the whole macro, and the vector-projection phase shifter with its logic and logic fault. `make check` prints the list after the runs.
+
+At the kit's skewed corners the core is not mended. At fs, 85 C it stops at vctrl 0.25 V, and at fs, -40 C it runs there with about 130 mV, so the datasheet guarantees the control range from 0.3 V at sf and fs, where both bands still lie inside it (R11 in `doc/design_review.rst`, `doc/failures/skew_fs_bottom.md`).
 
 ## Pins
 
@@ -78,7 +80,7 @@ Every row of the specification is met at every corner. `signoff/pending` lists w
 | lo_ip, lo_in | output | about 0.6 to 1.6 V | in-phase pair, to the mixer gates |
 | lo_qp, lo_qn | output | about 0.6 to 1.6 V | quadrature pair, lags I by 90 degrees |
 
-The IP has no logic. en and hi are static levels buffered by inverters inside the core, so the check's logic parts (the Icarus reset test, the OpenROAD flow and the logic fault) do not apply to it.
+The IP has no sequential logic. en, hi and pd are static levels. en and hi are buffered by inverters inside the core, and pd by an inverter in the bias block, which also gates the core's enable with it, so the check's logic parts (the Icarus reset test, the OpenROAD flow and the logic fault) do not apply to it.
 
 ## Use
 
