@@ -757,7 +757,7 @@ def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pi
         "",
         "The frequency is set by vctrl. A two-stage regulator drives the transconductors' own supply vgm to twice "
         "vctrl. The pin hi switches a part of each bank in or out, and four PMOS source followers buffer the four "
-        "integrator nodes onto the mixer gates. The IP has no logic, and en and hi are static levels.",
+        "integrator nodes onto the mixer gates. The IP has no sequential logic, and en, hi and pd are static levels.",
         "",
         "## Pins",
         "",
@@ -767,8 +767,10 @@ def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pi
         "",
         markdown_table(["Condition", "Range"], condition_rows),
         "",
-        "## Use of en and hi",
+        "## Use of en, hi and pd",
         "",
+        "- pd high powers the whole source down, and pd low with en low wakes it with the core clamped (see "
+        "Power-down).",
         "- en high runs the oscillator. en low holds ip at vss through the clamp, so every start begins from the "
         "same state.",
         "- hi high selects the high range, hi low the low range.",
@@ -796,6 +798,7 @@ def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pi
     text += loop_section(runs)
     text += noise_section(runs, noise)
     text += power_down_section(runs, power_down)
+    text += OUTSIDE_SECTION
     area = infos["tio_core"]["report"].get("figures", {}).get("tio_core.area_um2")
     area_text = f"{fmt(area)} um2" if area is not None else "not in the run's report"
     text += ["## Layout", "", f"![Drawn core]({layout})", "",
@@ -930,6 +933,24 @@ def noise_section(runs, noise):
         markdown_table(["Figure", "Unit", *corners], rows),
         "",
     ]
+
+
+# Figures of runs made outside CI, with the runs that gave them
+OUTSIDE_SECTION = [
+    "## Below the control range and at the skewed corners",
+    "",
+    "- Below the control range vgm follows vctrl down to 0 V and settles at every locked corner with pd and en "
+    "low, so a DAC at reset may hold vctrl at 0 V. At vctrl 0 V vgm sits at 0.14 (ss_cold) to 5.1 mV (ff_hot), "
+    "and from 0.05 V up within 3.1 mV of twice vctrl (`make below-range` on ae3fe3e). pd, not vctrl, turns the "
+    "source off.",
+    "- At the kit's skewed corners sf and fs (1.62 V, 85 C with the passives low and -40 C with them high) the "
+    "control range guaranteed to give at least 150 mV in both ranges is 0.3 to 0.675 V. At fs, 85 C the core "
+    "stops at vctrl 0.25 V, and at fs, -40 C it runs there with 129 mV. From 0.3 V the least amplitude is "
+    "155.8 mV (fs, 85 C), and both bands lie inside 0.3 to 0.675 V with wide margin (`make crossings "
+    "CROSSINGS_JOBS=6` and `signoff sim review/crossings.toml tune --corner sf_hot,sf_cold,fs_hot,fs_cold "
+    "--at hi=0,1 --at vctrl=0.3` on ae3fe3e, R11 in `doc/design_review.rst`).",
+    "",
+]
 
 
 def power_down_section(runs, power_down):

@@ -55,8 +55,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        15 to 20 degrees. Input pair short of headroom with its well at vdd.
      - high
      - A designed minimum load on vgm, first a 200 uA sink from the bias
-       mirror and, since DR11, the divider itself (two 2.47 kOhm legs, about
-       100 uA at vgm 0.5 V). Input pair's n-well on its common source.
+       mirror, from DR11 the divider itself (two 2.47 kOhm legs, about
+       100 uA at vgm 0.5 V), and since R16 the divider with a 100 uA sink
+       from the bias mirror. Input pair's n-well on its common source.
      - Rows ``regulator_phase_margin``, ``regulator_gain_margin`` (ldo_loop,
        worse of en high and en low, every corner, both ends).
    * - DR4
@@ -288,9 +289,8 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        range guaranteed at sf and fs is 0.3 to 0.675 V, and both bands lie
        inside it. A mend needs a cross-coupled pair about 1.5 times as wide
        (b about 1.6) with the bank resized, see
-       ``doc/failures/skew_fs_bottom.md``. The case stays in
-       ``signoff/pending`` until the datasheet states the range or the core
-       is mended.
+       ``doc/failures/skew_fs_bottom.md``. The datasheet states the
+       guaranteed range.
      - ``make crossings`` holds sf_hot, sf_cold, fs_hot and fs_cold (tune,
        ldo_loop and pnoise). ``signoff sim review/crossings.toml tune
        --corner fs_hot --at hi=0,1 --at vctrl=0.275,0.3,0.325,0.35`` on the
@@ -298,7 +298,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        46.61 MHz) at 0.3 V and 37.5 mV (hi 0) at 0.275 V. The same with
        ``--corner fs_cold --at vctrl=0.275,0.3`` gives 199.3 and 200.3 mV at
        0.275 V. The operating point of the core alone is from
-       ``review/core_bias.py``.
+       ``review/core_bias.py``. With the power-down devices and the
+       regulator's changes (ae3fe3e) 0.3 V gives 156.9 and 155.8 mV at
+       fs_hot (Crossings, Skewed process).
    * - R12
      - ``make typical`` on a fresh clone stopped with "there is no file
        build/gds/tio_core.gds", because it built nothing.
@@ -355,17 +357,20 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        it alone leaked 13 uA at ff_hot (``doc/failures/ldo_pass_leakage.md``).
      - Project rows ``pd_current``, ``wake_time``, ``mode_frequency`` and
        ``mode_amplitude`` (bench ``pdown``) at every corner.
-       ``signoff sim signoff/qosc.toml pdown`` on c46aede gave 0.42 (ss_cold)
-       to 2.33 uA (ff_hot), a wake of 0.66 to 0.87 us (ss_cold), and the
-       restart within 0.002 % of frequency and 0.0002 % of amplitude of the
-       fresh start. The misuse, pd released with en already high,
+       ``make check`` on ebce6c2 gave 0.42 (ss_cold) to 2.33 uA (ff_hot), a
+       wake of 0.68 to 0.89 us (ss_cold), and the restart within 0.002 % of
+       frequency and 0.0002 % of amplitude of the fresh start. The misuse, pd released with en already high,
        ``signoff sim signoff/qosc.toml pdown --corner tt,ss_hot --at
        misuse=1`` on c46aede, starts at 300.37 MHz and 764.5 mV (tt) and
        300.39 MHz and 693.0 mV (ss_hot), the same as the fresh start.
-       After the change ldo_loop gave at least 60.1 deg (ss_hot, vctrl
-       0.25 V) and 13.24 dB (ss_cold, vctrl 0.675 V), against 61.9 deg and
-       14.45 dB before. With the switches alone (e8ced04, pass device not
-       yet changed) ss_cold at vctrl 0.675 V gave 14.54 dB.
+       ldo_loop, run first at ss_cold, vctrl 0.675 V, gave 14.54 dB there
+       with the switches alone (e8ced04), and at least 60.1 deg (ss_hot,
+       vctrl 0.25 V) and 13.24 dB (ss_cold, vctrl 0.675 V) with the longer
+       pass device (c46aede), against 61.9 deg and 14.45 dB before. With
+       the minimum-load sink of R16 as well, ``make check`` on ebce6c2 gave
+       at least 75.9 deg (ff_hot, vctrl 0.25 V) and 12.76 dB (ss_cold,
+       vctrl 0.25 V), and the crossings at least 71.5 deg and 11.95 dB
+       (ss_cold_high_vdd, vctrl 0.675 V).
    * - DR10
      - pd high at any corner with iref fed from vdd, as in every bench. With
        iref switched to vss the pin still draws 20 uA, twice the 10 uA row.
@@ -375,6 +380,23 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        counts the pin's current with that of vdd.
      - Row ``pd_current`` at every corner (figures under R8). The pin's
        share is the mirror's leakage into an open switch.
+   * - R14
+     - The followers carry 88 to 99 % of the supply pushing at the 300 MHz
+       point (7.4 MHz/V at tt, 13.6 at ss_hot), and the AC-coupled gate
+       proposed against it would lose the signal at vctrl 0.25 V, where the
+       amplitude row is bound and the low range runs at 1.58 MHz (tt) and
+       34 kHz (ss, -40 C).
+     - medium
+     - The followers stay DC coupled, their clipping is the same on all four
+       outputs, and the datasheet gives pushing at every corner. The four lo
+       pulldowns of the power-down mode are identical 1 um switches, off
+       while running (``doc/failures/lobuf_supply_pushing.md``).
+     - pnoise prints ``pushing_mhz_v`` at every corner in CI. Before
+       (05be41d) and after (``make check`` on ebce6c2): amplitude at
+       ss_cold, vctrl 0.675 V 723.6 and 716.4 mV against 725.8 and 718.5 mV
+       (low and high range), pushing 7.39, 10.20, 13.64, 0.64 and 9.83 MHz/V
+       against 7.29, 8.44, 13.60, 0.48 and 9.73 MHz/V (tt, ss_cold, ss_hot,
+       ff_hot, ff_hot_low_vdd).
    * - R15
      - The datasheet's noise table had a column only for the corners with a
        pnoise run folder, so a corner whose run was missing dropped out of
@@ -388,6 +410,25 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        ``tests/cases/datasheet/missing_corner`` (pnoise and pdown without
        ff_hot_low_vdd), and the whole small datasheet with a column for each
        of the five corners.
+   * - R16
+     - Below the control range the regulator limit-cycled. With pd and en
+       low, vctrl 0 V, ``make below-range`` on 36d55b5 gave a relaxation of
+       131.2 mV peak to peak at 2.28 MHz at tt (264.3 mV at 1.62 MHz at
+       ss_cold), the pass gate swinging from 1.370 to 1.772 V.
+     - medium
+     - Near zero output nothing loads vgm but the divider, so the pass
+       device turns off and the first stage drives vgm through the Miller
+       capacitor alone, a positive loop with a gain of about 3 at tt
+       (``doc/failures/ldo_below_range.md``). A 100 uA sink on vgm from the
+       bias mirror (nfet_01v8, 50 um by 2 um), still 0.66 to 1.28 mS in
+       triode near 0 V, holds that loop under unity gain. It is off in
+       power-down, because vbn is pulled to vss there. Moving the Miller
+       capacitor to the fold node was tried first and left the loop unstable.
+     - ``make below-range`` on ae3fe3e: vgm settles at every locked corner
+       at vctrl 0, 0.05, 0.1 and 0.2 V, within 0.001 mV peak to peak over
+       the last 10 us. At vctrl 0 V it sits at 0.14 (ss_cold) to 5.1 mV
+       (ff_hot), and at 0.05 V and above within 3.1 mV of twice vctrl. The
+       loop rows after it are under R8.
 
 Crossings
 ---------
@@ -404,10 +445,12 @@ skewed corners below. The figures below are from
 
 .. code-block:: sh
 
-   make crossings CROSSINGS_OUT=build/sizing/crossings2
+   make crossings CROSSINGS_JOBS=6
 
-with the core simulated from its extracted layout and the regulator, bias and
-buffers from their schematics.
+on ae3fe3e (with the power-down devices, the pass device at L = 0.18 um and
+the minimum-load sink), with the core simulated from its extracted layout and
+the regulator, bias and buffers from their schematics. The target exits with
+an error, because tune finds no oscillation at fs_hot, vctrl 0.25 V (R11).
 
 .. list-table::
    :header-rows: 1
@@ -422,51 +465,51 @@ buffers from their schematics.
      - ibuf (V)
    * - ss_cold_rc_low
      - ss, 1.62 V, -40 C, low
-     - 533.1 / 0.129
-     - 183.6 / 0.042
+     - 534.6 / 0.131
+     - 184.1 / 0.043
      - 2.90
-     - 324.3
-     - 69.2 / 16.0
-     - 0.603
+     - 325.4
+     - 78.6 / 14.0
+     - 0.605
    * - ss_hot_rc_low
      - ss, 1.62 V, 85 C, low
-     - 476.4 / 7.11
-     - 170.1 / 2.40
+     - 477.1 / 7.14
+     - 170.4 / 2.41
      - 2.80
-     - 301.1
-     - 64.3 / 15.9
+     - 301.3
+     - 71.5 / 15.0
      - 0.728
    * - ss_cold_high_vdd
      - ss, 1.98 V, -40 C, high
-     - 494.3 / 0.120
-     - 146.2 / 0.034
+     - 495.0 / 0.121
+     - 146.4 / 0.034
      - 3.38
-     - 336.7
-     - 73.0 / 15.3
+     - 337.0
+     - 85.8 / 11.95
      - 0.959
    * - ff_hot_rc_high
      - ff, 1.98 V, 85 C, high
-     - 581.4 / 26.93
-     - 180.1 / 7.80
+     - 582.6 / 26.88
+     - 180.5 / 7.79
      - 3.23
-     - 174.5
-     - 73.3 / 17.8
+     - 174.2
+     - 83.5 / 14.6
      - 1.226
    * - ff_hot_low_vdd_rc_high
      - ff, 1.62 V, 85 C, high
-     - 574.5 / 26.65
-     - 179.4 / 7.72
+     - 576.1 / 26.85
+     - 179.9 / 7.78
      - 3.20
-     - 168.8
-     - 74.0 / 18.1
+     - 169.9
+     - 83.6 / 15.0
      - 0.870
    * - ff_cold_low_vdd
      - ff, 1.62 V, -40 C, low
-     - 742.4 / 2.21
-     - 260.2 / 0.712
+     - 744.2 / 2.22
+     - 260.9 / 0.717
      - 2.85
-     - 255.1
-     - 70.3 / 16.4
+     - 255.5
+     - 78.0 / 13.7
      - 0.746
 
 Tops are at vctrl 0.675 V and bottoms at 0.25 V. Margins are the worse of en
@@ -474,9 +517,10 @@ high and en low and of both ends, and ibuf is the bias mirror's drain at the
 operating point (printed by ldo_loop). Every block works at every crossing
 and every row of tune and ldo_loop is met there, so nothing was mended. The
 least amplitude is at the bottom of the range at fast, hot and 1.62 V, as at
-ff_hot_low_vdd, and the least phase margin at ss_hot_rc_low, vctrl 0.25 V.
-The highest power is 13.9 mW (ff_hot_rc_high, top of the high range), which
-no row limits away from tt. The low range reaches its highest top, 260.2 MHz,
+ff_hot_low_vdd, the least phase margin at ss_hot_rc_low, vctrl 0.25 V, and
+the least gain margin at ss_cold_high_vdd, vctrl 0.675 V.
+The highest power is 14.4 mW (ff_hot_rc_high, top of the high range), which
+no row limits away from tt. The low range reaches its highest top, 260.9 MHz,
 at ff_cold_low_vdd, where ``review/switch_ron.py ff_cold_low_vdd`` gives an
 R_on of 4.8 ohm, so R_on omega C is 0.011 against 1.42 pF.
 
@@ -500,14 +544,8 @@ reverse. We run both at 1.62 V, hot with the passives low and cold with them
 high (``sf_hot``, ``sf_cold``, ``fs_hot``, ``fs_cold`` in
 ``review/crossings.toml``). Both keep the typical oxide, so
 ``benches/start_points.spice`` reads them as tt and every bench starts from
-the typical point. The tune figures are from
-
-.. code-block:: sh
-
-   signoff sim review/crossings.toml tune --corner sf_hot,sf_cold,fs_hot,fs_cold -j 2
-
-on 9413b6c, and the ldo_loop figures from the same command with ``ldo_loop``
-on the tree of a57c013, with the core from its extracted layout.
+the typical point. The figures are from the same ``make crossings`` run on
+ae3fe3e, with the core from its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -522,53 +560,56 @@ on the tree of a57c013, with the core from its extracted layout.
      - ibuf (V)
    * - sf_hot
      - sf, 1.62 V, 85 C, low
-     - 522.8 / 14.30
-     - 183.7 / 4.74
+     - 522.7 / 14.25
+     - 183.7 / 4.73
      - 2.85
-     - 393.9
-     - 62.8 / 16.5
+     - 393.7
+     - 72.3 / 15.5
      - 0.688
    * - sf_cold
      - sf, 1.62 V, -40 C, high
-     - 521.2 / 0.265
+     - 521.1 / 0.264
      - 152.8 / 0.073
      - 3.41
-     - 368.4
-     - 73.2 / 15.7
+     - 368.2
+     - 87.3 / 13.1
      - 0.560
    * - fs_hot
      - fs, 1.62 V, 85 C, low
      - 557.1 / none
      - 204.3 / none
      - 2.73
-     - none at vctrl 0.25 V, 764.8 at 0.675 V
-     - 71.2 / 19.0
+     - none at vctrl 0.25 V, 764.7 at 0.675 V
+     - 76.7 / 17.6
      - 0.907
    * - fs_cold
      - fs, 1.62 V, -40 C, high
-     - 619.8 / 0.606
-     - 190.8 / 0.172
+     - 619.7 / 0.603
+     - 190.8 / 0.171
      - 3.25
-     - 129.6
-     - 71.5 / 14.6
+     - 129.3
+     - 85.5 / 12.0
      - 0.786
 
 The oscillation dies out at fs_hot, vctrl 0.25 V in both ranges, and fs_cold
 runs there under the 150 mV of the amplitude row (R11,
 ``doc/failures/skew_fs_bottom.md``). Every other figure of tune and ldo_loop
 is met. Both ranges give at least 150 mV at every skewed corner from vctrl
-0.3 V, where the bottoms are at most 16.0 MHz (low range) and 46.6 MHz (high
-range, both at fs_hot), so the bands are covered between 0.3 and 0.675 V.
-The highest power is 10.8 mW (fs_cold, top of the high range). sf_cold leaves
-the bias mirror's drain at 0.560 V, lower than the 0.603 V of ss_cold.
+0.3 V (``signoff sim review/crossings.toml tune --corner
+sf_hot,sf_cold,fs_hot,fs_cold --at hi=0,1 --at vctrl=0.3`` on ae3fe3e:
+156.9 and 155.8 mV at fs_hot, 277.3 and 277.6 mV at fs_cold, at least
+456.8 mV at sf), where the bottoms are at most 16.0 MHz (low range) and
+46.5 MHz (high range, both at fs_hot), so the bands are covered between 0.3
+and 0.675 V. Before the power-down devices, the pass device change and the
+sink (9413b6c and a57c013), the same points gave 157.5 and 156.5 mV at
+fs_hot and fs_cold ran at 129.6 and 130.5 mV at vctrl 0.25 V, against 129.3
+and 130.2 mV now, so the changes moved the amplitude there by less than
+1 mV. The highest power is 11.0 mW (fs_cold, top of the high range). sf_cold
+leaves the bias mirror's drain at 0.560 V, lower than the 0.605 V of
+ss_cold_rc_low.
 
-pnoise at the skewed corners ran on dbd03da:
-
-.. code-block:: sh
-
-   signoff sim review/crossings.toml pnoise --corner sf_cold,sf_hot,fs_hot,fs_cold
-
-Its first run is judged before it counts. sf_cold needed a window twice as
+pnoise at the skewed corners is the last part of the same run. Its first run
+is judged before it counts. sf_cold needed a window twice as
 long to show ten cycles, and sf_hot, sf_cold and fs_hot took one secant step
 from the typical start point.
 
@@ -583,39 +624,38 @@ from the typical start point.
      - vgm noise (nV/sqrt(Hz))
      - Pushing, total / through vgm (MHz/V)
    * - sf_hot
-     - 289.4
-     - 297.8, 0.5123
-     - -105.5 / -98.56 / -97.76
+     - 289.3
+     - 297.8, 0.5124
+     - -105.4 / -98.55 / -97.74
      - 704.6
-     - 20.13
-     - 14.36 / 0.31
-   * - sf_cold
-     - 211.0
-     - 318.1, 0.5649
-     - -110.2 / -98.00 / -97.75
-     - 934.9
-     - 16.15
-     - 11.28 / 0.93
-   * - fs_hot
-     - 318.6
-     - 304.0, 0.4963
-     - -104.5 / -98.22 / -97.30
-     - 731.5
      - 20.17
-     - 12.40 / 0.33
+     - 14.33 / 0.26
+   * - sf_cold
+     - 210.9
+     - 318.2, 0.5650
+     - -110.2 / -97.99 / -97.74
+     - 935.2
+     - 16.17
+     - 11.28 / 0.94
+   * - fs_hot
+     - 318.5
+     - 303.9, 0.4963
+     - -103.9 / -98.21 / -97.18
+     - 731.4
+     - 20.20
+     - 12.33 / 0.28
    * - fs_cold
-     - 302.5
-     - 302.5, 0.5063
-     - -109.0 / -98.10 / -97.76
-     - 943.8
-     - 15.71
-     - 11.51 / 0.41
+     - 302.4
+     - 302.4, 0.5063
+     - -108.8 / -98.08 / -97.73
+     - 943.6
+     - 15.75
+     - 11.41 / 0.38
 
 Every corner meets ``vgm_noise`` and ``phase_noise_corners``. The step uses
 6 per volt of vctrl in ln f, so at sf_cold, where the slope is about 7, it
 lands 6 % above 300 MHz. The core term is scaled to 300 MHz, but the tuning
-term is taken with K_vgm at f0. At tt the bench takes no extra run and gives the same figures as before the
-change (-98.088 dBc/Hz, 793.54 MHz/V, 18.012 nV/sqrt(Hz), ``signoff sim
-signoff/qosc.toml pnoise --corner tt`` on 9413b6c and on dbd03da). Pushing
-there is 7.36 MHz/V, against 7.39 MHz/V from ``make pushing`` on 473201b
-(R13), before the power-down devices.
+term is taken with K_vgm at f0. At tt the bench takes no extra run and gives
+the same figures as before the change (-98.088 dBc/Hz, 793.54 MHz/V,
+18.012 nV/sqrt(Hz), ``signoff sim signoff/qosc.toml pnoise --corner tt`` on
+9413b6c and on dbd03da).

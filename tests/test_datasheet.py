@@ -149,6 +149,7 @@ def test_datasheet_from_small_runs(tmp_path):
     assert noise["pn_dbc_hz"].endswith("| dBc/Hz | -98.1 | -98.6 | -99 | -97.1 | -97.1 |")
     assert noise["pushing_vgm_mhz_v"].endswith("| MHz/V | 0.2 | 0.5 | not measured | 0.3 | 0.4 |")
     assert "stays under 8.1 nV/sqrt(Hz)" in text
+    assert "guaranteed to give at least 150 mV in both ranges is 0.3 to 0.675 V" in text
     power_down = {line.split("(`")[-1].split("`)")[0]: line for line in text.splitlines()
                   if line.startswith("| ") and "(`" in line and "| uA |" in line or "| mA |" in line}
     assert power_down["pd_current_ua"].endswith("| uA | 0.1 | 0.2 | 0.6 | 0.4 | 0.5 |")

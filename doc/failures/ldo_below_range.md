@@ -79,4 +79,4 @@ With the sink, `make below-range` on 4350c41 settles vgm at every locked corner 
 
 The ff corners still sit above twice vctrl at the bottom, because the pass device's leakage with its gate at the first stage's top now flows into the sink and divider together. The same testbench across the control range (vctrl 0.25, 0.46 and 0.675 V at the five corners) gives vgm within 1.75 mV of twice vctrl, and the loop testbench's own check of vgm (10 mV) passed at both ends. With en high at tt and ss_cold, vctrl 0 and 0.05 V, vgm settles as well (a copy of the testbench with en tied high, not committed).
 
-Not run with the sink: `make check` as a whole (tune, quad, model and the faults), `make pushing` and the power-down rows. The sink adds 100 uA to the pass device's load, and to the supply current whenever pd is low.
+The sink adds 100 uA to the pass device's load, and to the supply current whenever pd is low. It was then taken together with the pass device at L = 0.18 um (`doc/failures/ldo_pass_leakage.md`), which leaks far less with its gate near vdd. On that tree (ae3fe3e) `make below-range` settles vgm at every corner and point again, and at vctrl 0 V it sits at 0.14 (ss_cold) to 5.1 mV (ff_hot), at 0.05 V and above within 3.1 mV of twice vctrl. `make check` on ebce6c2, the same circuit, met every row, with loop margins of at least 75.9 deg and 12.76 dB (ss_cold, vctrl 0.25 V) and a power of 11.52 mW at tt. `make pushing` was not run with the sink.

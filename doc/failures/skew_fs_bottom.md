@@ -34,9 +34,9 @@ Of the 66.8 uS at fs_hot, the three pfets give 64.7 uS. At fs_cold the pfets kee
 | sf_hot | 0.3 | 13.85, 470.9 | 41.58, 470.2 |
 | sf_cold | 0.3 | 0.749, 457.0 | 2.690, 457.6 |
 
-Both ranges give at least 150 mV at every skewed corner from vctrl 0.3 V, so the control range guaranteed at sf and fs is 0.3 to 0.675 V. There the bottoms are at most 16.0 MHz (low range) and 46.6 MHz (high range), and the tops at least 152.8 and 521.2 MHz, so both bands stay inside it with wide margin. The amplitude margin at 0.3 V is thin (156.5 mV at fs_hot, hi 1). Between 0.35 and 0.675 V the amplitude was not sampled at fs, and it rises monotonically over the points that were.
+Both ranges give at least 150 mV at every skewed corner from vctrl 0.3 V, so the control range guaranteed at sf and fs is 0.3 to 0.675 V. With the power-down devices, the pass device at L = 0.18 um and the regulator's minimum-load sink, `signoff sim review/crossings.toml tune --corner sf_hot,sf_cold,fs_hot,fs_cold --at hi=0,1 --at vctrl=0.3` on ae3fe3e gives 156.9 and 155.8 mV at fs_hot, less than 1 mV under the figures above. There the bottoms are at most 16.0 MHz (low range) and 46.6 MHz (high range), and the tops at least 152.8 and 521.2 MHz, so both bands stay inside it with wide margin. The amplitude margin at 0.3 V is thin (156.5 mV at fs_hot, hi 1). Between 0.35 and 0.675 V the amplitude was not sampled at fs, and it rises monotonically over the points that were.
 
-**Why the core is not mended now.** The cure changes the transconductor's device sizes, and `tio_core` is drawn and signed off with them. Any change means redrawing the transconductor and the inverters, LVS and extraction, and rerunning every corner row, the phase error with mismatch and the common-mode kick of DR6. sf and fs are crossings beyond the specification's five corners, and the bands are covered there, so we state the guaranteed control range instead and keep the case open in `signoff/pending`.
+**Why the core is not mended now.** The cure changes the transconductor's device sizes, and `tio_core` is drawn and signed off with them. Any change means redrawing the transconductor and the inverters, LVS and extraction, and rerunning every corner row, the phase error with mismatch and the common-mode kick of DR6. sf and fs are crossings beyond the specification's five corners, and the bands are covered there, so the datasheet states the guaranteed control range instead.
 
 **What a mend needs.** The differential excess must cover the triode pfets at fs_hot, vgm 0.494 V. Trial copies of `gm_nauta.spice` with scaled widths (junction areas left as drawn, run through the same script outside the tree) gave these net conductances at fs_hot:
 
