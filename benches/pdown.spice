@@ -7,8 +7,8 @@
 
 * SEQUENCE
 * Fresh start at 20 ns, pd high for 1 us from 0.3 us with en falling inside
-* it, then en again 2 us after pd falls, once vgm has woken. With misuse = 1 en stays high and pd
-* releases a running core.
+* it, then en again 2 us after pd falls, once vgm has woken. With misuse = 1
+* en stays high and pd releases a running core.
 .param ten = 20n
 .param tpdon = 0.3u
 .param tenoff = 0.5u

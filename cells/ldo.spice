@@ -62,11 +62,11 @@ xvcpsnk vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=
 xvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 nf=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
 
 * PASS DEVICE
-* Regular pfet_01v8 at L = 0.18 um. At L = 0.15 um the kit's device leaks
-* 44 nA/um at ff, 85 C with its gate at vdd, 13 uA in power-down for the whole
-* device, and 0.14 nA/um at 0.18 um. 400 um carries the clamped core's 5.5 mA at
-* ss_cold, 1.62 V, with the gate at 0.36 V and 0.27 V dropout. The lightest
-* load is the divider and the minimum-load sink, about 190 uA at ss.
+* Regular pfet_01v8, 400 um at L = 0.18 um, carries the clamped core's 5.5 mA
+* at ss_cold, 1.62 V, with the gate at 0.36 V and 0.27 V dropout. At L = 0.15 um
+* the kit's device leaks 44 nA/um at ff, 85 C with its gate at vdd (13 uA in
+* power-down), against 0.14 nA/um here. The lightest load is the divider and
+* the minimum-load sink, about 190 uA at ss.
 xpass vgm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.18 nf=40 ad=116 as=116 pd=423.2 ps=423.2
 
 * MILLER COMPENSATION
