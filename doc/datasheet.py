@@ -479,17 +479,23 @@ def read_figures(run, bench, corners, known):
     missing = [corner for corner in corners if corner not in folders]
     if missing:
         raise DatasheetError(f"{shown(folder)}: no run folder for corner {', '.join(missing)}")
+    # A deck prints its figures into run.log, a post script into post.log.
     figures = {}
     for corner in corners:
-        log = need(folders[corner] / "run.log")
+        logs = [need(folders[corner] / "run.log")]
+        if (folders[corner] / "post.log").is_file():
+            logs.append(folders[corner] / "post.log")
         figures[corner] = {}
-        for line, text in enumerate(log.read_text().splitlines(), start=1):
-            match = PRINTED.match(text.strip())
-            if match and match.group(1) in known:
-                try:
-                    figures[corner][match.group(1)] = number(match.group(2))
-                except ValueError:
-                    raise DatasheetError(f"{shown(log)}:{line}: unparsed line {text.strip()!r}")
+        for log in logs:
+            for line, text in enumerate(log.read_text().splitlines(), start=1):
+                match = PRINTED.match(text.strip())
+                if match and match.group(1) in known:
+                    try:
+                        figures[corner][match.group(1)] = number(match.group(2))
+                    except ValueError:
+                        raise DatasheetError(f"{shown(log)}:{line}: unparsed line {text.strip()!r}")
+        if not figures[corner]:
+            raise DatasheetError(f"{shown(folders[corner])}: no figure of {bench} in {', '.join(log.name for log in logs)}")
     return figures
 
 

@@ -121,6 +121,16 @@ def test_missing_corner_fails(read):
         read(CASES / "missing_corner", corners)
 
 
+def test_run_folder_without_figures_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no figure of pnoise"):
+        datasheet.read_noise(CASES / "empty_figures", ["tt"])
+
+
+def test_figures_of_a_post_script_are_read():
+    figures = datasheet.read_power_down(CASES / "qosc", ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"])
+    assert figures["tt"]["pd_current_ua"] == 0.1 and figures["tt"]["wake_time_us"] == 0.6
+
+
 def test_noise_folder_of_unknown_corner_fails(tmp_path):
     (tmp_path / "spec" / "pnoise" / "nokit_corner").mkdir(parents=True)
     with pytest.raises(datasheet.DatasheetError, match="names no known corner"):
