@@ -969,7 +969,7 @@ def power_down_section(runs, power_down):
         f"`{shown(runs['qosc'])}`. Each starts the source at its 300 MHz point, raises pd for 1 us with en falling "
         "inside it, releases pd with en low and raises en 2 us later. The bench feeds iref from a PMOS mirror on "
         "vdd, so the pin's current in power-down is counted with that of vdd. With en low and pd low the clamp "
-        "fights the core's inverters, and the source draws more than it does running.",
+        "fights the core's inverters, and the source draws more than it does running at the same vctrl.",
         "",
         "The sequence is:",
         "",

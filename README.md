@@ -27,33 +27,39 @@ The drawn core `tio_core` is 176.5 um by 190.2 um (33,584 um2, the `tio_core.are
 
 The transistor figures are from the whole circuit, loaded by the passive-mixer gates and measured by `qosc/measure.py`. The core is simulated from its layout as Magic extracts it (capacitance only), and the regulator, bias and buffers stay schematic with junction areas and estimated wire loads. The model figures are from `model/qosc.va`, whose parameters the model bench fits at each corner from DC sweeps of the extracted core and of the regulator.
 
-The corner figures come from `make check` on commit d5c0593 (both configurations SIGNOFF PASS), which is the run the datasheet was made from. signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds the core as Magic extracted it (its header reads "tio_core, extracted by Magic"), so the source column says which netlist the core was. The mismatch figures come from `make mismatch` on commit 473201b, 100 samples in each range (the tree then also held the uncommitted `make pushing` target and review text, which quad does not read).
+The corner figures come from `make check` on commit ebce6c2 (both configurations SIGNOFF PASS), which is the run the datasheet was made from. signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds the core as Magic extracted it (its header reads "tio_core, extracted by Magic"), so the source column says which netlist the core was. The mismatch figures come from `make mismatch` on commit c70bb10, 100 samples in each range. Its record reads "c70bb10+changes" because `make sweeps` had written its own record into the tree while the samples ran, which quad does not read. The circuits of c70bb10 equal those of ebce6c2, and its samples started on d7f7eaf, which differs from c70bb10 only in two comments.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Quadrature phase error, 100 mismatch samples a range | at most 1.5 deg | 0.79 deg | tt, 75 MHz, sample 96 | extracted core |
-| Amplitude imbalance, 100 mismatch samples a range | at most 3 % | 0.94 % | tt, 75 MHz, sample 82 | extracted core |
-| Phase error, 20 mismatch samples (the signoff row) | at most 1.5 deg | 0.73 deg | tt, 75 MHz, sample 15 | extracted core |
+| Quadrature phase error, 100 mismatch samples a range | at most 1.5 deg | 0.92 deg | tt, 75 MHz, sample 37 | extracted core |
+| Amplitude imbalance, 100 mismatch samples a range | at most 3 % | 1.17 % | tt, 75 MHz, sample 37 | extracted core |
+| Phase error, 20 mismatch samples (the signoff row) | at most 1.5 deg | 0.55 deg | tt, 75 MHz, sample 12 | extracted core |
 | Phase error, nominal devices, every corner | at most 1.5 deg | 0.0047 deg | ss_cold, 300 MHz | extracted core |
-| Low range, frequency at vctrl 0.25 V | at most 50 MHz | 10.0 MHz | ff_hot | extracted core |
+| Low range, frequency at vctrl 0.25 V | at most 50 MHz | 9.9 MHz | ff_hot | extracted core |
 | Low range, frequency at vctrl 0.675 V | at least 100 MHz | 135.5 MHz | ss_hot | extracted core |
-| High range, frequency at vctrl 0.25 V | at most 200 MHz | 29.6 MHz | ff_hot | extracted core |
+| High range, frequency at vctrl 0.25 V | at most 200 MHz | 29.2 MHz | ff_hot | extracted core |
 | High range, frequency at vctrl 0.675 V | at least 400 MHz | 439.2 MHz | ss_hot | extracted core |
-| Differential amplitude at the mixer gates | at least 150 mV | 171.0 mV | ff_hot_low_vdd, high range, vctrl 0.25 V | extracted core |
+| Differential amplitude at the mixer gates | at least 150 mV | 170.0 mV | ff_hot_low_vdd, high range, vctrl 0.25 V | extracted core |
 | Start-up to 90 % of final amplitude | at most 40 cycles | 0 cycles | every point | extracted core |
-| Power at the top of the high range | at most 18 mW | 11.33 mW | tt | extracted core |
-| Regulator phase margin, worse of en high and low | at least 45 deg | 61.9 deg | ss_hot, vctrl 0.25 V | extracted core as load |
-| Regulator gain margin, worse of en high and low | at least 10 dB | 14.45 dB | ss_cold, vctrl 0.675 V | extracted core as load |
+| Power at the top of the high range | at most 18 mW | 11.52 mW | tt | extracted core |
+| Regulator phase margin, worse of en high and low | at least 45 deg | 75.9 deg | ff_hot, vctrl 0.25 V | extracted core as load |
+| Regulator gain margin, worse of en high and low | at least 10 dB | 12.76 dB | ss_cold, vctrl 0.25 V | extracted core as load |
 | Model against transistors at each range's centre | at most 5 % | 3.4 % | ss_cold, 75 MHz | model and extracted core |
-| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -97.1 dBc/Hz | ff_hot | extracted core |
-| Phase noise at 1 MHz, core and tuning terms with a 2 kOhm DAC, every corner (project row) | at most -94 dBc/Hz | -97.1 dBc/Hz | ff_hot | extracted core |
-| Noise of the source itself at vgm, 1 MHz (project row) | at most 25 nV/sqrt(Hz) | 20.8 nV/sqrt(Hz) | ss_hot | extracted core as load |
+| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -96.9 dBc/Hz | ff_hot | extracted core |
+| Phase noise at 1 MHz, core and tuning terms with a 2 kOhm DAC, every corner (project row) | at most -94 dBc/Hz | -96.9 dBc/Hz | ff_hot | extracted core |
+| Noise of the source itself at vgm, 1 MHz (project row) | at most 25 nV/sqrt(Hz) | 20.9 nV/sqrt(Hz) | ss_hot | extracted core as load |
 | Tuning gain spread from 200 to 400 MHz (stretch) | at most 30 % | 8.3 % | ff_hot | model |
+| Current with pd high, vdd and iref together (project row) | at most 10 uA | 2.33 uA | ff_hot | extracted core |
+| Wake time, pd falling to vgm within 1 % (project row) | at most 5 us | 0.89 us | ss_cold | extracted core |
+| Frequency after pd and en cycled, against a fresh start (project row) | at most 0.5 % | 0.0017 % | ss_cold | extracted core |
+| Amplitude after pd and en cycled, against a fresh start (project row) | at most 2 % | 0.0002 % | tt | extracted core |
 | Drawn core alone in quadrature, every corner (`tio_core.toml`) | at most 1.5 deg | 0.0047 deg | ss_cold, 300 MHz | extracted core |
 
-The phase-noise estimate has two terms. The core term, from the noise currents of the four integrator outputs, is -104.8 (ff_hot) to -116.1 dBc/Hz (ss_cold). The tuning term, from the noise at vgm times the tuning gain (609 to 863 MHz/V on vgm), is -97.9 to -99.6 dBc/Hz and sets the total. Flicker noise of the core upconverted by the running oscillator is in neither. A DAC on vctrl adds no more than the source's own noise while it stays under 8.1 nV/sqrt(Hz) at 1 MHz (the least over the corners, ss_cold). The regulator rejects supply noise at 1 MHz by 20.5 to 22.1 dB only, so supply ripple near 1 MHz reaches the frequency through vgm at about 60 MHz/V. Static supply pushing at 300 MHz is 0.64 (ff_hot, stepping down from 1.98 V) to 13.6 MHz/V (ss_hot), of which 0.18 to 0.55 MHz/V comes through vgm. Almost all the rest comes through the followers, whose current sources run out of headroom at the top of the swing (R13 in `doc/design_review.rst`, `doc/failures/lobuf_supply_pushing.md`).
+The phase-noise estimate has two terms. The core term, from the noise currents of the four integrator outputs, is -104.1 (ff_hot) to -116.1 dBc/Hz (ss_cold). The tuning term, from the noise at vgm times the tuning gain (609 to 864 MHz/V on vgm), is -97.9 to -99.6 dBc/Hz and sets the total. Flicker noise of the core upconverted by the running oscillator is in neither. A DAC on vctrl adds no more than the source's own noise while it stays under 8.1 nV/sqrt(Hz) at 1 MHz (the least over the corners, ss_cold). The regulator rejects supply noise at 1 MHz by 21.0 to 22.7 dB only, so supply ripple near 1 MHz reaches the frequency through vgm at about 60 MHz/V. Static supply pushing at 300 MHz is 0.48 (ff_hot, stepping down from 1.98 V) to 13.6 MHz/V (ss_hot), of which 0.16 to 0.75 MHz/V comes through vgm. Almost all the rest comes through the followers, whose current sources run out of headroom at the top of the swing (R13 in `doc/design_review.rst`, `doc/failures/lobuf_supply_pushing.md`).
 
-Start-up reads 0 cycles because the enable clamp releases the loop from a full-swing state. The top of the high range at ss_hot has the least margin of any row, because the drawn bank loads the high-range node more than its budget allowed (R6 in `doc/design_review.rst`). The specification asks for power from the schematic, while signoff judges the power row on the extracted core. On the schematic core the same tune point gave 11.36 mW at typical (`signoff sim signoff/qosc.toml tune --corner tt --schematic --at hi=1 --at vctrl=0.675` on d5c0593).
+With pd high the source draws 0.42 (ss_cold) to 2.33 uA (ff_hot) of leakage, and vgm wakes within 0.89 us. With pd low and en low the clamp fights the core's inverters, and at the 300 MHz point the source draws 4.4 to 5.1 mA, more than the 3.1 to 4.1 mA it draws running there (the same pdown runs), so pd, not en, is the way to idle the source. Below the control range vgm settles down to vctrl 0 V, and at the skewed corners sf and fs the control range is guaranteed from 0.3 V (`doc/datasheet.md`).
+
+Start-up reads 0 cycles because the enable clamp releases the loop from a full-swing state. The top of the high range at ss_hot has the least margin of any row, because the drawn bank loads the high-range node more than its budget allowed (R6 in `doc/design_review.rst`). The specification asks for power from the schematic, while signoff judges the power row on the extracted core. On the schematic core the same tune point gave 11.55 mW at typical (`signoff sim signoff/qosc.toml tune --corner tt --schematic --at hi=1 --at vctrl=0.675` on d7f7eaf, the circuits of ebce6c2).
 
 The planted faults are caught in the same runs. `divider_gain` (regulator gain 1.5) fails `high_range_top` on the transistors and, as `divider_gain_model`, the model's own top of the high range (`model_high_range_top`), because the model reads its vgm table from the regulator. `bank_polarity` (bank Q switched by hi, drawn in the layout script) fails `high_range_top`, and `bank_via` (one switched unit's via left out of the layout) fails LVS.
 

@@ -151,7 +151,7 @@ A DAC on vctrl adds no more than the source's own vgm noise while its noise at 1
 
 ## Power-down
 
-pd high turns the whole source off. The iref pin is opened and the bias lines are cut, the regulator's pass gate goes to vdd and vgm to vss, the clamp holds ip at vss, and the four outputs are pulled to vss, so the mixer switches are held off. The figures below are from the pdown runs of `build/signoff/qosc`. Each starts the source at its 300 MHz point, raises pd for 1 us with en falling inside it, releases pd with en low and raises en 2 us later. The bench feeds iref from a PMOS mirror on vdd, so the pin's current in power-down is counted with that of vdd. With en low and pd low the clamp fights the core's inverters, and the source draws more than it does running.
+pd high turns the whole source off. The iref pin is opened and the bias lines are cut, the regulator's pass gate goes to vdd and vgm to vss, the clamp holds ip at vss, and the four outputs are pulled to vss, so the mixer switches are held off. The figures below are from the pdown runs of `build/signoff/qosc`. Each starts the source at its 300 MHz point, raises pd for 1 us with en falling inside it, releases pd with en low and raises en 2 us later. The bench feeds iref from a PMOS mirror on vdd, so the pin's current in power-down is counted with that of vdd. With en low and pd low the clamp fights the core's inverters, and the source draws more than it does running at the same vctrl.
 
 The sequence is:
 
