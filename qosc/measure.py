@@ -254,12 +254,12 @@ def settling_time(t, v, t_from, t_to, band, window):
     inside = (t >= t_from) & (t <= t_to)
     outside = np.nonzero(inside & (np.abs(v - final) > band * abs(final)))[0]
     if len(outside) == 0:
-        return 0.0, final
+        return 0.0
     last = t[outside[-1]]
     if last >= t_to - window:
         raise MeasureError(
             f"not settled within {band:.0%} of {final:.4g} before {t_to:g} s (last outside at {last:g} s)")
-    return last - t_from, final
+    return last - t_from
 
 
 def power_down(wave, events, cycles, window=POWER_DOWN_WINDOW_S, settle=SETTLE_S,
@@ -275,17 +275,16 @@ def power_down(wave, events, cycles, window=POWER_DOWN_WINDOW_S, settle=SETTLE_S
     # fresh start, before pd rises
     fresh = quadrature(t, vi, vq, cycles, events["enable"] + settle, max_freq_drift_pct, max_amp_drift_pct,
                        stop=events["pd_rise"])
-
-    # current drawn in power-down, at its end
     out = {"freq_mhz": fresh["freq"] / 1e6, "amp_mv": 1e3 * min(fresh["amp_i"], fresh["amp_q"])}
+
+    # current drawn at the end of power-down
     # Windows end a little before the next edge, which the interpolation would reach.
     pd_end = events["pd_fall"] - EDGE_GUARD_S
     wake_end = events["en_rise"] - EDGE_GUARD_S
     out["pd_current_ua"] = 1e6 * mean(t, wave["ipin"], pd_end - window, pd_end)
 
     # wake, and the current with en low once vgm has settled
-    wake, _ = settling_time(t, wave["vgm"], events["pd_fall"], wake_end, WAKE_BAND, window)
-    out["wake_time_us"] = 1e6 * wake
+    out["wake_time_us"] = 1e6 * settling_time(t, wave["vgm"], events["pd_fall"], wake_end, WAKE_BAND, window)
     if not misuse:
         out["en_low_current_ma"] = 1e3 * mean(t, wave["ipin"], wake_end - window, wake_end)
 
@@ -366,7 +365,7 @@ def power_down_figures(folder, cycles, max_freq_drift_pct, max_amp_drift_pct):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m qosc.measure")
     parser.add_argument("bench", choices=("quad", "tune", "pdown"))
-    parser.add_argument("--cycles", type=int, help="cycles measured (20 for quad, 60 for tune)")
+    parser.add_argument("--cycles", type=int, help="cycles measured (20 for quad, 60 for tune, 30 for pdown)")
     parser.add_argument("--max-freq-drift-pct", type=float, default=0.2)
     parser.add_argument("--max-amp-drift-pct", type=float, default=1.0)
     args = parser.parse_args(argv)
