@@ -709,8 +709,8 @@ def build(args):
     if not wave_path.is_file():
         raise DatasheetError(f"{shown(wave_path)} is missing (the model bench writes it at tt, hi=1)")
     wave = read_wrdata(wave_path, ["time", "lo_i", "lo_q", "en"])
-    loops = read_loops(runs["qosc"], [corner["name"] for corner in qosc["corners"]])
     corner_names = [corner["name"] for corner in qosc["corners"]]
+    loops = read_loops(runs["qosc"], corner_names)
     noise = read_noise(runs["qosc"], corner_names)
     power_down = read_power_down(runs["qosc"], corner_names)
     pin_table, pins = readme_pins(ROOT / "README.md")
