@@ -106,32 +106,33 @@ make below-range # the whole source with pd and en low at vctrl 0 to 0.2 V, ever
 
 `bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
-The times below are from `bash .ci/run` on a clean clone of commit 401f0bb with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone run on 96eb4ce before the benches were shortened. pytest passed 95 tests, both configurations ended SIGNOFF PASS, and every figure in `spec/values.csv` of both configurations equalled that of the run the datasheet was made from.
+The times below are from `bash .ci/run` on a clean clone of commit 411e8c5 with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone runs on 96eb4ce (before the benches were shortened) and 401f0bb (before the power-down mode). On 411e8c5 pytest passed 115 tests, both configurations ended SIGNOFF PASS (qosc 25 of 25 rows and 3 of 3 faults), and every figure in `spec/values.csv` of both configurations equalled that of `make check` on ebce6c2, the run the datasheet was made from. The power-down testbench adds 406 CPU-seconds in five runs.
 
-| Part | 96eb4ce | 401f0bb |
-|---|---|---|
-| `signoff run signoff/qosc.toml`, spec | 866 s | 324 s |
-| `signoff run signoff/qosc.toml`, faults | 405 s | 212 s |
-| `signoff run signoff/tio_core.toml` | 129 s | 22 s |
-| whole `.ci/run`, main job included | 1439 s | 610 s |
-
-| Bench | Runs | CPU-seconds on 96eb4ce | CPU-seconds on 401f0bb |
+| Part | 96eb4ce | 401f0bb | 411e8c5 |
 |---|---|---|---|
-| quad | 50 | 3317 | 862 |
-| tune | 20 | 1540 | 530 |
-| model | 10 | not recorded | 603 |
-| pnoise | 5 | not recorded | 366 |
-| ldo_loop | 10 | not recorded | 19 |
-| tune, faults divider_gain and bank_polarity | 5 each | not recorded | 114 and 117 |
-| model, fault divider_gain_model | 5 | not recorded | 364 |
-| core (`tio_core.toml`) | 10 | not recorded | 101 |
+| `signoff run signoff/qosc.toml`, spec | 866 s | 324 s | 424 s |
+| `signoff run signoff/qosc.toml`, faults | 405 s | 212 s | 217 s |
+| `signoff run signoff/tio_core.toml` | 129 s | 22 s | 25 s |
+| whole `.ci/run`, main job included | 1439 s | 610 s | 737 s |
+
+| Bench | Runs | CPU-seconds on 96eb4ce | on 401f0bb | on 411e8c5 |
+|---|---|---|---|---|
+| quad | 50 | 3317 | 862 | 891 |
+| tune | 20 | 1540 | 530 | 556 |
+| model | 10 | not recorded | 603 | 675 |
+| pnoise | 5 | not recorded | 366 | 467 |
+| pdown | 5 | no bench | no bench | 406 |
+| ldo_loop | 10 | not recorded | 19 | 22 |
+| tune, faults divider_gain and bank_polarity | 5 each | not recorded | 114 and 117 | 109 and 111 |
+| model, fault divider_gain_model | 5 | not recorded | 364 | 372 |
+| core (`tio_core.toml`) | 10 | not recorded | 101 | 112 |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gm_nauta, cap_bank, tio_core, ldo, bias, lobuf and the top qosc |
-| `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise, core and the mixer load |
+| `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise, pdown, core and the mixer load |
 | `qosc/` | waveform measurement run after each transient bench, the model bench, and the writer of the records |
 | `model/` | the Verilog-A model of the source (`qosc.va`) and its table reader |
 | `sizing/` | gm/ID and delay tables from kit sweeps (`make tables`) |
