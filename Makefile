@@ -12,11 +12,13 @@ build/tables/%/summary.txt: sizing/tables.py
 	$(PYTHON) sizing/tables.py $* --out build/tables
 
 # LAYOUT
-# The GDS is built from its script and never committed.
-layout: build/gds/tio_core.gds
+# Each GDS is built from its script and never committed.
+DRAWN := tio_core
 
-build/gds/tio_core.gds: $(wildcard layout/*.py)
-	$(PYTHON) layout/tio_core.py --out $@
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+build/gds/%.gds: $(wildcard layout/*.py)
+	$(PYTHON) layout/$*.py --out $@
 
 layout-png: build/gds/tio_core.gds
 	$$PYTHON_EXE doc/layout_png.py
