@@ -20,6 +20,13 @@ layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 build/gds/%.gds: $(wildcard layout/*.py)
 	$(PYTHON) layout/$*.py --out $@
 
+# The macro's LVS netlist is the top level without its wire loads, which
+# stand for the straps that the macro draws, with every block it holds.
+build/lvs/qosc.spice: cells/qosc.spice $(wildcard cells/*.spice)
+	mkdir -p $(@D)
+	{ for block in tio_core ldo bias lobuf; do echo ".include ../../cells/$$block.spice"; done; \
+	  grep -v '^cw' cells/qosc.spice; } > $@
+
 layout-png: build/gds/tio_core.gds
 	$$PYTHON_EXE doc/layout_png.py
 

@@ -1,5 +1,6 @@
 * Passive-mixer load on the four outputs: two nfet_01v8 switches on each
-* output, sources and drains held at 0.45 V through 50 ohm.
+* output, sources and drains held at 0.45 V through 50 ohm, at the end of the
+* route from the source's pins.
 
 .subckt mixer_load lo_ip lo_in lo_qp lo_qn vss
 vcm cm vss dc 0.45
@@ -7,6 +8,14 @@ xmip lo_ip cm vss mixer_pair
 xmin lo_in cm vss mixer_pair
 xmqp lo_qp cm vss mixer_pair
 xmqn lo_qn cm vss mixer_pair
+
+* ROUTE FROM THE PINS
+* About 100 um to the mixer gates. It lies outside the drawn macro, so it
+* stays an estimate.
+cwlip lo_ip vss 20f
+cwlin lo_in vss 20f
+cwlqp lo_qp vss 20f
+cwlqn lo_qn vss 20f
 .ends mixer_load
 
 .subckt mixer_pair gate cm vss

@@ -11,16 +11,12 @@ xcore vgm vss vdd enc hi ip in qp qn tio_core
 xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn pd pdb lobuf
 
 * WIRE LOADS BETWEEN BLOCKS
-* Core to buffers about 40 um, buffers to the mixer about 100 um, regulator
-* to core about 80 um
+* Core to buffers about 40 um, regulator to core about 80 um. The route from
+* the lo pins to the mixer is part of the mixer load.
 cwbip ip vss 8f
 cwbin in vss 8f
 cwbqp qp vss 8f
 cwbqn qn vss 8f
-cwlip lo_ip vss 20f
-cwlin lo_in vss 20f
-cwlqp lo_qp vss 20f
-cwlqn lo_qn vss 20f
 cwvgm vgm vss 16f
 
 .ends qosc
