@@ -12,8 +12,9 @@ xbias vdd 0 iref vbn ildo ibuf pd en pdb enc bias
 * In operation ildo sits on the regulator's PMOS diode (xpbias) at 20 uA and
 * ibuf on the followers' diode (xpd) at 100 uA. Each drain is held by a
 * source that copies a replica of its diode at the nominal current, so the
-* voltage follows the corner. They come to 1.09 V (ildo) and 0.90 V (ibuf)
-* at tt, and 0.86 V and 0.60 V at ss_cold.
+* voltage follows the corner. They come to 1.19 V (ildo) and 0.92 V (ibuf)
+* at tt, 0.83 V and 0.60 V at ss_cold and 1.54 V and 1.23 V at ff_hot, the
+* same as ibuf in the whole source (0.603 V at ss_cold, ldo_loop).
 ireplildo replildo 0 20u
 xreplildo replildo replildo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=8.7 as=8.7 pd=31.74 ps=31.74
 ireplibuf replibuf 0 100u

@@ -18,23 +18,24 @@ JOG = 0.5               # met3 verticals
 TAP_INSET = 0.4         # tap rows stop short of the rail ends, so implants stay inside the outline
 
 # MIRROR ARRAY
-# Every mirror device is made of 2.5 um by 2 um fingers in pairs that share a
-# drain. Two rows face a common gate bar, and the lower row is the upper one
-# turned through 180 degrees, so each device's centroid sits on the array's
-# centre. One dummy finger closes each row end with gate, drain and source
-# on vss.
-UNIT_W = 2.5
+# Every mirror device is made of 5 um by 2 um fingers, the schematic's own
+# finger. A diffusion island holds two fingers on one source with a drain at
+# each end, so neighbouring fingers may belong to different devices. The row
+# is symmetric about its centre and each device's second moment is close to
+# the row's, so linear gradients cancel for all three. A one-finger island
+# with gate, drain and source on vss closes each end.
+UNIT_W = 5.0
 UNIT_L = 2.0
 SD = LICON + 2 * GATE_TO_LICON
-FINGER_PITCH = UNIT_L + SD
-ROW_END = SD                        # diffusion from the end column's far edge to the first gate
-ROW_GAP = 0.52                      # bar axis to each row; keeps the dummies' endcaps 0.21 um off the bar
+ISLAND_GAP = 0.4
+ROW_GAP = 0.52                      # bar axis to the row; keeps the dummies' endcaps 0.21 um off the bar
 BAR = PAD
-PAIRS = ["ibuf", "ibuf", "irefi", "ibuf", "ildo", "ibuf", "ibuf"]   # upper row, left to right
-TRACKS = ["irefi", "ildo", "ibuf"]  # drain tracks, outward from each row
-TRACK_START = 0.6                   # row's outer edge to the first track's centre
-JOIN_START = 1.4                    # array's right end to the first met3 join
-JOIN_PITCH = 0.9
+FINGERS = ["ibuf", "ibuf", "irefi", "ildo", "ibuf", "ibuf", "ibuf",
+           "ibuf", "ibuf", "ibuf", "ildo", "irefi", "ibuf", "ibuf"]
+TRACKS = ["irefi", "ildo", "ibuf"]  # drain tracks, outward from the row
+TRACK_START = 0.6                   # row's top edge to the first track's centre
+RAIL_GAP = 0.5                      # bar axis to the lower rail
+ILDO_EXIT = 1.4                     # ildo's riser past the bar contact
 
 # LOGIC
 # (p device, n device) columns on one gate, then two lone nfets; each device
@@ -85,75 +86,65 @@ def jog_landing(cell, x, y):
 
 # MIRROR
 
-def finger_x(index):
-    return ROW_END + index * FINGER_PITCH
-
-
-def column_x(index):
-    return snap(ROW_END - GATE_TO_LICON - LICON / 2 + index * FINGER_PITCH)
+def islands():
+    """Islands left to right as lists of finger nets, dummies included."""
+    pairs = [FINGERS[k:k + 2] for k in range(0, len(FINGERS), 2)]
+    return [["vss"]] + pairs + [["vss"]]
 
 
 def draw_mirror(top, x0):
-    """Both rows, bar, tracks and rails from x0; returns the track spans, rails and bar contact."""
-    fingers = 2 * len(PAIRS) + 2
-    length = 2 * ROW_END + fingers * UNIT_L + (fingers - 1) * SD
+    """The row, bar, tracks and rails from x0; returns the track spans, rails and bar contact."""
+    low, high = ROW_GAP, ROW_GAP + UNIT_W
+    track_y = {net: high + TRACK_START + k * TRACK_PITCH for k, net in enumerate(TRACKS)}
+    rail_low = track_y[TRACKS[-1]] + WIRE / 2 + 0.3
+    rails = {1: (x0, rail_low, None, rail_low + RAIL), -1: (x0, -RAIL_GAP - RAIL, None, -RAIL_GAP)}
     span = {}
-    rails = {}
-    track_y = {}
-    for sign in (1, -1):
-        pairs = PAIRS if sign > 0 else PAIRS[::-1]
-        inner, outer = sign * ROW_GAP, sign * (ROW_GAP + UNIT_W)
-        low, high = min(inner, outer), max(inner, outer)
-        rect(top, "diff", (x0, low, x0 + length, high))
-        rect(top, "nsdm", (x0 - 0.125, low - 0.125, x0 + length + 0.125, high + 0.125))
-        for k, net in enumerate(TRACKS):
-            track_y[(sign, net)] = outer + sign * (TRACK_START + k * TRACK_PITCH)
-        last = track_y[(sign, TRACKS[-1])] + sign * (WIRE / 2 + 0.3)
-        rail = (x0, min(last, last + sign * RAIL), x0 + length, max(last, last + sign * RAIL))
-        rails[sign] = rail
-        rail_edge = rail[1] if sign > 0 else rail[3]
+    x = x0
+    first_gate = None
+    for island in islands():
+        fingers = len(island)
+        length = 2 * SD + fingers * UNIT_L + (fingers - 1) * SD
+        rect(top, "diff", (x, low, x + length, high))
+        columns = [snap(x + SD / 2 + i * (UNIT_L + SD)) for i in range(fingers + 1)]
+        dummy = island == ["vss"]
 
-        # gates: active fingers run into the bar, dummies are contacted outward
-        for j in range(fingers):
-            x = x0 + finger_x(j)
-            if 0 < j < fingers - 1:
-                rect(top, "poly", (x, min(0, outer + sign * ENDCAP), x + UNIT_L, max(0, outer + sign * ENDCAP)))
+        # gates: active fingers run into the bar, a dummy is contacted upward
+        for i, net in enumerate(island):
+            gate = x + SD + i * (UNIT_L + SD)
+            if not dummy:
+                first_gate = gate if first_gate is None else first_gate
+                rect(top, "poly", (gate, 0, gate + UNIT_L, high + ENDCAP))
                 continue
-            centre = x + UNIT_L / 2
-            near = outer + sign * PC_TO_DIFF
-            far = near + sign * LICON
-            reach = far + sign * 0.08
-            rect(top, "poly", (x, min(inner - sign * ENDCAP, reach), x + UNIT_L, max(inner - sign * ENDCAP, reach)))
-            contact = (centre - LICON / 2, min(near, far), centre + LICON / 2, max(near, far))
+            centre = gate + UNIT_L / 2
+            near, far = high + PC_TO_DIFF, high + PC_TO_DIFF + LICON
+            rect(top, "poly", (gate, low - ENDCAP, gate + UNIT_L, far + 0.08))
+            contact = (centre - LICON / 2, near, centre + LICON / 2, far)
             rect(top, "licon1", contact)
             rect(top, "npc", (contact[0] - NPC_OVER_LICON, contact[1] - NPC_OVER_LICON,
                               contact[2] + NPC_OVER_LICON, contact[3] + NPC_OVER_LICON))
-            column = x0 + column_x(0 if j == 0 else fingers)
-            pad = (min(column, centre) - LICON / 2 - 0.08, contact[1] - 0.08,
-                   max(column, centre) + LICON / 2 + 0.08, contact[3] + 0.08)
-            rect(top, "li1", pad)
-            rect(top, "li1", (column - LICON / 2, min(pad[1], (low + high) / 2), column + LICON / 2,
-                              max(pad[3], (low + high) / 2)))
+            column = columns[0]
+            rect(top, "li1", (column - LICON / 2 - 0.08, near - 0.08, centre + LICON / 2 + 0.08, far + 0.08))
+            rect(top, "li1", (column - LICON / 2, (low + high) / 2, column + LICON / 2, far + 0.08))
 
-        # columns: even ones inside the row are drains, the rest vss
-        for i in range(fingers + 1):
-            x = x0 + column_x(i)
-            m1_low, m1_high = contact_column(top, x, low, high)
-            if i % 2 == 0 and 0 < i < fingers:
-                net = pairs[(i - 2) // 2]
-                y = track_y[(sign, net)]
-                rect(top, "met1", (x - COLUMN_M1 / 2, min(m1_low, y), x + COLUMN_M1 / 2, max(m1_high, y)))
-                landing(top, x, y)
-                old = span.get((sign, net), (x, x))
-                span[(sign, net)] = (min(old[0], x), max(old[1], x))
-            else:
-                edge = rail_edge + sign * 0.1
-                rect(top, "met1", (x - COLUMN_M1 / 2, min(m1_low, edge), x + COLUMN_M1 / 2, max(m1_high, edge)))
+        # columns: a dummy's and the middle ones are vss, the ends of an active island are drains
+        for i, column in enumerate(columns):
+            m1_low, m1_high = contact_column(top, column, low, high)
+            net = "vss" if dummy or 0 < i < fingers else island[min(i, fingers - 1)]
+            if net == "vss":
+                rect(top, "met1", (column - COLUMN_M1 / 2, rails[-1][3] - 0.1, column + COLUMN_M1 / 2, m1_high))
+                continue
+            y = track_y[net]
+            rect(top, "met1", (column - COLUMN_M1 / 2, m1_low, column + COLUMN_M1 / 2, y))
+            landing(top, column, y)
+            old = span.get(net, (column, column))
+            span[net] = (min(old[0], column), max(old[1], column))
+        x = snap(x + length + ISLAND_GAP)
+    right = x - ISLAND_GAP
+    rect(top, "nsdm", (x0 - 0.125, low - 0.125, right + 0.125, high + 0.125))
 
     # bar and its contact past the right end
-    right = x0 + length
     cx = right + PC_TO_DIFF + LICON / 2
-    rect(top, "poly", (x0 + finger_x(1), -BAR / 2, cx + LICON / 2 + 0.08, BAR / 2))
+    rect(top, "poly", (first_gate, -BAR / 2, cx + LICON / 2 + 0.08, BAR / 2))
     rect(top, "licon1", (cx - LICON / 2, -LICON / 2, cx + LICON / 2, LICON / 2))
     rect(top, "npc", (cx - LICON / 2 - NPC_OVER_LICON, -LICON / 2 - NPC_OVER_LICON,
                       cx + LICON / 2 + NPC_OVER_LICON, LICON / 2 + NPC_OVER_LICON))
@@ -161,7 +152,7 @@ def draw_mirror(top, x0):
     rect(top, "mcon", (cx - MCON / 2, -MCON / 2, cx + MCON / 2, MCON / 2))
     contact = (cx - 0.17, -PAD / 2, cx + 0.17, PAD / 2)
     via_stack(top, "met1", "met2", contact)
-    return {"length": length, "span": span, "track_y": track_y, "rails": rails, "bar": contact}
+    return {"right": right, "span": span, "track_y": track_y, "rails": rails, "bar": contact}
 
 
 # LOGIC
@@ -266,7 +257,7 @@ def draw(name="bias"):
     top = gdstk.Cell(name)
     mirror = draw_mirror(top, LEFT_MARGIN)
     rails = mirror["rails"]
-    right = LEFT_MARGIN + mirror["length"]
+    right = mirror["right"]
     logic = draw_logic(top, LEFT_MARGIN, rails[-1][1])
 
     # FILTER RESISTOR
@@ -289,29 +280,20 @@ def draw(name="bias"):
         x = (head[0] + head[2]) / 2
         via_stack(top, "met1", "met3", (x - JOG / 2, head[1] + 0.1, x + JOG / 2, head[3] - 0.1))
 
-    # DRAIN TRACKS AND JOINS
-    # Each drain net has a track over and under the array, joined on met3
-    # past the bar contact. ibuf's upper track runs on to the left edge.
+    # DRAIN TRACKS
+    # ibuf's track runs on to the left edge, ildo's to its riser past the
+    # bar contact, and irefi's over the risers from the switch and the resistor.
     track_y = mirror["track_y"]
-    span = mirror["span"]
-    join_x = {net: snap(right + JOIN_START + k * JOIN_PITCH) for k, net in enumerate(TRACKS)}
-    irefi_up = [logic["pins"]["irefi"][0], x_irefi_res]
-    for (sign, net), (low, high) in span.items():
-        xs = [low, high, join_x[net]]
-        if net == "irefi" and sign < 0:
-            xs += irefi_up
-        left = 0 if (net == "ibuf" and sign > 0) else min(xs) - 0.25
-        y = track_y[(sign, net)]
-        rect(top, "met2", (left, y - WIRE / 2, max(xs) + JOG / 2, y + WIRE / 2))
-        jog_landing(top, join_x[net], y)
-    for net, x in join_x.items():
-        rect(top, "met3", (x - JOG / 2, track_y[(-1, net)] - WIRE / 2, x + JOG / 2, track_y[(1, net)] + WIRE / 2))
-
-    # irefi from the switch and the resistor up to the lower track
-    y_track = track_y[(-1, "irefi")]
-    for x, y in (logic["pins"]["irefi"], (x_irefi_res, (head_a[1] + head_a[3]) / 2)):
-        rect(top, "met3", (x - JOG / 2, min(y, y_track), x + JOG / 2, max(y, y_track) + WIRE / 2))
-        jog_landing(top, x, y_track)
+    x_ildo = snap(right + ILDO_EXIT)
+    reach = {"ibuf": [0], "ildo": [x_ildo], "irefi": [logic["pins"]["irefi"][0], x_irefi_res]}
+    for net, (low, high) in mirror["span"].items():
+        xs = [low, high] + reach[net]
+        y = track_y[net]
+        rect(top, "met2", (min(xs) - 0.25 if min(xs) > 0 else 0, y - WIRE / 2, max(xs) + JOG / 2, y + WIRE / 2))
+    y = track_y["irefi"]
+    for x, y_from in (logic["pins"]["irefi"], (x_irefi_res, (head_a[1] + head_a[3]) / 2)):
+        rect(top, "met3", (x - JOG / 2, y_from, x + JOG / 2, y + WIRE / 2))
+        jog_landing(top, x, y)
 
     # vbn spine along the bar, from the pulldown to the contact
     x_pull = logic["pins"]["vbn"][0]
@@ -322,8 +304,7 @@ def draw(name="bias"):
         jog_landing(top, x, 0)
 
     # RAILS
-    cell_right = join_x[TRACKS[-1]] + JOG / 2 + 0.5
-    cell_right = max(cell_right, res_right + 0.5)
+    cell_right = max(x_ildo + JOG / 2 + 0.5, res_right + 0.5)
     vdd = (0, logic["vdd_high"] - RAIL, cell_right, logic["vdd_high"])
     vss_top = (0, rails[1][1], cell_right, rails[1][3])
     vss_mid = (0, rails[-1][1], cell_right, rails[-1][3])
@@ -356,12 +337,12 @@ def draw(name="bias"):
                   side("pd", "bottom", risers["pd"])]
     pins["pdb"] = [side("pdb", "top", risers["pdb"]), side("pdb", "left", y=logic["track_y"]["pdb"])]
     pins["enc"] = side("enc", "left", y=logic["track_y"]["enc"])
-    pins["ibuf"] = side("ibuf", "left", y=track_y[(1, "ibuf")])
+    pins["ibuf"] = side("ibuf", "left", y=track_y["ibuf"])
 
     # ildo and vbn leave through the top, iref and en through the bottom
-    x = join_x["ildo"]
-    rect(top, "met3", (x - JOG / 2, track_y[(1, "ildo")], x + JOG / 2, ceiling))
-    pins["ildo"] = side("ildo", "top", x)
+    jog_landing(top, x_ildo, track_y["ildo"])
+    rect(top, "met3", (x_ildo - JOG / 2, track_y["ildo"], x_ildo + JOG / 2, ceiling))
+    pins["ildo"] = side("ildo", "top", x_ildo)
     rect(top, "met3", (x_vbn - JOG / 2, 0, x_vbn + JOG / 2, ceiling))
     pins["vbn"] = side("vbn", "top", x_vbn)
     for net in ("iref", "en"):
