@@ -2,6 +2,6 @@
 
 **Seen.** With 20 uA forced into iref, the pin rises to 2.92 V at ss_cold on the schematic (3.08 V extracted) with vdd at 1.62 V. Held at vdd less 0.2 V, where a PMOS mirror feeding it would still have headroom, the pin takes 13.0 uA, and ildo and ibuf fall to 13.1 and 64.8 uA. At the other four corners the pin sits 7 to 63 mV above vbn. Both were read from the operating point of the `bias_mirror` runs on d8c2e84, at every corner, with the pin voltage printed and once with the current source replaced by a voltage source.
 
-**Cause.** xsiref (nfet_01v8, 4 um by 0.15 um) has its gate on pdb at vdd and its source on irefi, one diode voltage up (0.77 V at ss_cold). It is left with 0.85 V of gate drive against a threshold of 0.90 V, raised by body effect and the cold. Every bench feeds iref from an ideal source, which hides this by lifting the pin above vdd. At 3 V the switch's drain junction also leaks, which costs 0.5 % of the mirror outputs at ss_cold.
+**Cause.** xsiref (nfet_01v8, 4 um by 0.15 um) has its gate on pdb at vdd and its source on irefi, one diode voltage up (0.77 V at ss_cold). It is left with 0.85 V of gate drive against a threshold of 0.90 V, raised by body effect and the cold. Every bench feeds iref from an ideal source, which hides this by lifting the pin above vdd. Near 3 V the switch's drain junction also leaks, and 0.13 uA of the 20 uA never reaches the diode on the schematic at ss_cold.
 
 **Status.** Open. The schematic is unchanged, so the drawn block keeps the switch. A pfet_01v8 of the same size from iref to irefi, gated by pd with its n-well on vdd, was tried on a copy of the ss_cold deck: the pin then sits at 1.16 V with 20 uA forced, and the mirror error falls to 0.85 %.
