@@ -48,6 +48,7 @@ LOGIC = [
     ("pd", None, ("xpdvbn", 1, "vbn", "vss")),
     ("pdb", None, ("xsiref", 4, "iref", "irefi")),
 ]
+FOLDED = {"xsiref": 2}  # fingers, so the n row is no taller than a 2 um device
 LOGIC_TRACKS = ["pd", "pdb", "enc", "enn", "enmid"]   # from the p row up
 LEFT_EDGE = ["pd", "pdb", "enc"]                     # tracks that run on to the left edge
 LOGIC_L = 0.15
@@ -63,14 +64,10 @@ _cells = {}
 
 
 def device(kind, w, l, nf=1):
-    name = f"bias_{kind}_{w:g}".replace(".", "p")
+    name = f"bias_{kind}_{w:g}_{nf}".replace(".", "p")
     if name not in _cells:
         _cells[name] = mos(name, kind, w, l, nf)
     return _cells[name]
-
-
-def box_union(*boxes):
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 def landing(cell, x, y, top="met2"):
@@ -97,7 +94,7 @@ def draw_mirror(top, x0):
     low, high = ROW_GAP, ROW_GAP + UNIT_W
     track_y = {net: high + TRACK_START + k * TRACK_PITCH for k, net in enumerate(TRACKS)}
     rail_low = track_y[TRACKS[-1]] + WIRE / 2 + 0.3
-    rails = {1: (x0, rail_low, None, rail_low + RAIL), -1: (x0, -RAIL_GAP - RAIL, None, -RAIL_GAP)}
+    rails = {"top": (rail_low, rail_low + RAIL), "mid": (-RAIL_GAP - RAIL, -RAIL_GAP)}
     span = {}
     x = x0
     first_gate = None
@@ -131,7 +128,7 @@ def draw_mirror(top, x0):
             m1_low, m1_high = contact_column(top, column, low, high)
             net = "vss" if dummy or 0 < i < fingers else island[min(i, fingers - 1)]
             if net == "vss":
-                rect(top, "met1", (column - COLUMN_M1 / 2, rails[-1][3] - 0.1, column + COLUMN_M1 / 2, m1_high))
+                rect(top, "met1", (column - COLUMN_M1 / 2, rails["mid"][1] - 0.1, column + COLUMN_M1 / 2, m1_high))
                 continue
             y = track_y[net]
             rect(top, "met1", (column - COLUMN_M1 / 2, m1_low, column + COLUMN_M1 / 2, y))
@@ -162,7 +159,7 @@ def draw_logic(top, x0, vss_low):
     columns = []
     for gate, p, n in LOGIC:
         pc = device("pfet", p[1], LOGIC_L) if p else None
-        nc = device("nfet", n[1], LOGIC_L)
+        nc = device("nfet", n[1], LOGIC_L, FOLDED.get(n[0], 1))
         columns.append((gate, p, pc, n, nc))
 
     # y plan: vss rail, n row, channel, p row, vdd rail
@@ -183,7 +180,7 @@ def draw_logic(top, x0, vss_low):
         length = nc[1]["diff"][1][2]
         y_n = snap(gap_high + nc[1]["d"][1][3])
         pn = place(top, nc, x, y_n, True)
-        name, _, drain, source = n
+        drain, source = n[2:]
         s = pn["s"][1]
         if source == "vss":
             rect(top, "met1", (s[0], s[1], s[2], vss_low + 0.1))
@@ -197,28 +194,19 @@ def draw_logic(top, x0, vss_low):
             rect(top, "met1", (pp["s"][1][0], vdd_high - 0.1, pp["s"][1][2], pp["s"][1][3]))
             riser[1] = pp["g"][1][1]
             if p[2] == drain:
-                block = (x, pp["d"][1][3] - 0.2, x + length, d[1] + 0.2)
-                rect(top, "met1", block)
-                if drain in hooks:
-                    hooks[drain].append(((block[0] + block[2]) / 2, "met1"))
-                else:
-                    pins[drain] = block
+                # one block joins both drains across the channel
+                rect(top, "met1", (x, pp["d"][1][3] - 0.2, x + length, d[1] + 0.2))
+                hooks[drain].append((x + length / 2, "met1"))
             else:
-                pd_ = pp["d"][1]
-                up = track_y[p[2]]
-                rect(top, "met1", (pd_[0], pd_[1], pd_[2], up + WIRE / 2))
-                hooks[p[2]].append(((pd_[0] + pd_[2]) / 2, "met1"))
-                down = track_y[drain]
-                rect(top, "met1", (d[0], down - WIRE / 2, d[2], d[3]))
+                p_drain = pp["d"][1]
+                rect(top, "met1", (p_drain[0], p_drain[1], p_drain[2], track_y[p[2]] + WIRE / 2))
+                hooks[p[2]].append(((p_drain[0] + p_drain[2]) / 2, "met1"))
+                rect(top, "met1", (d[0], track_y[drain] - WIRE / 2, d[2], d[3]))
                 hooks[drain].append((x_drain, "met1"))
         else:
             riser[1] = track_y[gate] - WIRE / 2
-            if drain == "vbn":
-                landing(top, x_drain, y_drain, "met3")
-                pins["vbn"] = (x_drain, y_drain)
-            elif drain == "iref":
-                landing(top, x_drain, y_drain, "met3")
-                pins["iref"] = (x_drain, y_drain)
+            landing(top, x_drain, y_drain, "met3")
+            pins[drain] = (x_drain, y_drain)
         if source not in ("vss", "vdd"):
             y_source = (s[1] + s[3]) / 2
             x_source = (s[0] + s[2]) / 2
@@ -258,7 +246,7 @@ def draw(name="bias"):
     mirror = draw_mirror(top, LEFT_MARGIN)
     rails = mirror["rails"]
     right = mirror["right"]
-    logic = draw_logic(top, LEFT_MARGIN, rails[-1][1])
+    logic = draw_logic(top, LEFT_MARGIN, rails["mid"][0])
 
     # FILTER RESISTOR
     # Drawn along x below the array, right of the logic: a0 on irefi, b0 on vbn.
@@ -306,8 +294,8 @@ def draw(name="bias"):
     # RAILS
     cell_right = max(x_ildo + JOG / 2 + 0.5, res_right + 0.5)
     vdd = (0, logic["vdd_high"] - RAIL, cell_right, logic["vdd_high"])
-    vss_top = (0, rails[1][1], cell_right, rails[1][3])
-    vss_mid = (0, rails[-1][1], cell_right, rails[-1][3])
+    vss_top = (0, rails["top"][0], cell_right, rails["top"][1])
+    vss_mid = (0, rails["mid"][0], cell_right, rails["mid"][1])
     for rail, kind in ((vdd, "ntap"), (vss_top, "ptap"), (vss_mid, "ptap")):
         via_stack(top, "met1", "met2", rail)
         tap, _ = tap_row(f"bias_{kind}", kind, rail[2] - rail[0] - 2 * TAP_INSET)
@@ -384,7 +372,7 @@ def main():
     print(f"bias: {x1 - x0:.2f} um by {y1 - y0:.2f} um, written to {args.out}")
     for net, entries in sorted(pins.items()):
         for layer, box in entries if isinstance(entries, list) else [entries]:
-            print(f"  {net:5s} {layer} {box}")
+            print(f"  {net:5s} {layer} " + " ".join(f"{value:.3f}" for value in box))
 
 
 if __name__ == "__main__":
