@@ -16,7 +16,7 @@ xpenc enc enn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * IREF SWITCH
 * Opens the pin in power-down, so the reference that feeds it from vdd
 * stops. 4 um leaves about 10 mV across it at 20 uA and ss_cold.
-xsiref iref pdb irefi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsiref irefi pd iref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 
 * REFERENCE DIODE
 * 20 uA in 10 um at L = 2 um sets gm/ID near 10, so vbn is 0.69 to 0.78 V

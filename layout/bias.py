@@ -38,17 +38,18 @@ RAIL_GAP = 0.5                      # bar axis to the lower rail
 ILDO_EXIT = 1.4                     # ildo's riser past the bar contact
 
 # LOGIC
-# (p device, n device) columns on one gate, then two lone nfets; each device
-# is (name, w, drain, source) and the gate net follows. L 0.15 um throughout.
+# (p device, n device) columns on one gate, then a lone nfet and a lone pfet;
+# each device is (name, w, drain, source) and the gate net follows. L 0.15 um
+# throughout.
 LOGIC = [
     ("pd", ("xppd", 2, "pdb", "vdd"), ("xnpd", 1, "pdb", "vss")),
     ("en", ("xpen1", 2, "enn", "vdd"), ("xnen1", 2, "enn", "enmid")),
     ("pdb", ("xpen2", 2, "enn", "vdd"), ("xnen2", 2, "enmid", "vss")),
     ("enn", ("xpenc", 2, "enc", "vdd"), ("xnenc", 1, "enc", "vss")),
     ("pd", None, ("xpdvbn", 1, "vbn", "vss")),
-    ("pdb", None, ("xsiref", 4, "iref", "irefi")),
+    ("pd", ("xsiref", 4, "irefi", "iref"), None),
 ]
-FOLDED = {"xsiref": 2}  # fingers, so the n row is no taller than a 2 um device
+FOLDED = {"xsiref": 2}  # fingers, so the p row is no taller than a 2 um device
 LOGIC_TRACKS = ["pd", "pdb", "enc", "enn", "enmid"]   # from the p row up
 LEFT_EDGE = ["pd", "pdb", "enc"]                     # tracks that run on to the left edge
 LOGIC_L = 0.15
@@ -158,12 +159,12 @@ def draw_logic(top, x0, vss_low):
     """Logic columns hanging under the vss rail at vss_low; returns pin boxes, track ys and the rows' extent."""
     columns = []
     for gate, p, n in LOGIC:
-        pc = device("pfet", p[1], LOGIC_L) if p else None
-        nc = device("nfet", n[1], LOGIC_L, FOLDED.get(n[0], 1))
+        pc = device("pfet", p[1], LOGIC_L, FOLDED.get(p[0], 1)) if p else None
+        nc = device("nfet", n[1], LOGIC_L, FOLDED.get(n[0], 1)) if n else None
         columns.append((gate, p, pc, n, nc))
 
     # y plan: vss rail, n row, channel, p row, vdd rail
-    n_height = max(nc[1]["d"][1][3] - nc[1]["s"][1][1] for *_, nc in columns)
+    n_height = max(nc[1]["d"][1][3] - nc[1]["s"][1][1] for *_, nc in columns if nc)
     gap_high = snap(vss_low - LOGIC_CLEAR - n_height)
     track_y = {}
     for k, net in enumerate(reversed(LOGIC_TRACKS)):
@@ -177,6 +178,9 @@ def draw_logic(top, x0, vss_low):
     hooks = {net: [] for net in LOGIC_TRACKS}
     x = x0
     for gate, p, pc, n, nc in columns:
+        if nc is None:
+            x = lone_pfet(top, x, gate, p, pc, p_origin, track_y, pins, hooks)
+            continue
         length = nc[1]["diff"][1][2]
         y_n = snap(gap_high + nc[1]["d"][1][3])
         pn = place(top, nc, x, y_n, True)
@@ -238,6 +242,21 @@ def draw_logic(top, x0, vss_low):
         rect(top, "met2", (left, y - WIRE / 2, max(xs) + 0.25, y + WIRE / 2))
     return {"pins": pins, "track_y": track_y, "right": x, "vdd_high": vdd_high, "gap": (gap_low, gap_high),
             "p_top": p_origin + p_dev[1]["diff"][1][3]}
+
+
+def lone_pfet(top, x, gate, p, pc, p_origin, track_y, pins, hooks):
+    """A pfet in the p row with its gate on a channel track and both ends
+    brought up to met3; returns the next column's x."""
+    pp = place(top, pc, x, p_origin, False)
+    g = pp["g"][1]
+    riser = (g[0], g[1], g[2], track_y[gate] + WIRE / 2)
+    rect(top, "met1", riser)
+    hooks[gate].append(((riser[0] + riser[2]) / 2, "met1"))
+    for net, strap in zip(p[2:], (pp["d"][1], pp["s"][1])):
+        x_strap, y_strap = (strap[0] + strap[2]) / 2, (strap[1] + strap[3]) / 2
+        landing(top, x_strap, y_strap, "met3")
+        pins[net] = (x_strap, y_strap)
+    return snap(riser[2] + LOGIC_SPACE)
 
 
 def draw(name="bias"):
