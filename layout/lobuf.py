@@ -10,6 +10,15 @@ from devices import label, mos, rect, snap, tap_row, via_stack
 NETS = ["ip", "in", "qp", "qn"]
 ORDER = [0, 1, 2, 3, 3, 2, 1, 0]   # common centroid, one half of a net in each slot
 
+# BUS ORDER
+# Tracks from bottom to top. Any order crosses every pair of nets equally
+# often. qn, whose halves sit in the middle, is lowest on both buses, so its
+# gate risers stop below the input pin stubs. On the output bus no follower
+# stub then runs beside an output stub of another net. A lower gate track
+# carries more capacitance at the same length, so I and Q alternate there.
+OUT_ORDER = ["qn", "qp", "in", "ip"]
+GATE_ORDER = ["qn", "ip", "in", "qp"]
+
 # DEVICES
 # Each follower and each current source is split into two halves of the
 # schematic's finger width. Dummies at the row ends have every terminal on
@@ -36,7 +45,8 @@ PIN_GAP = 0.35
 GATE_TRACK = 0.4
 OUT_TRACK = 0.6
 SHIELD = 0.4
-BUS_GAP = 0.4
+OUT_GAP = 0.4
+GATE_GAP = 1.0
 PIN_LENGTH = 1.0
 
 ROUTES = {}               # metal length of each signal route, filled by draw
@@ -77,15 +87,15 @@ def rail(top, name, x0, x1, y0, y1, keep_out, tap=None, span=None):
             x += 0.5
 
 
-def bus(y0, nets, track):
+def bus(y0, nets, track, gap):
     """y spans of a shielded bus from y0 up: shield, track, shield, ... shield."""
     tracks, shields = {}, []
     y = y0
     for net in nets:
         shields.append((y, y + SHIELD))
-        y += SHIELD + BUS_GAP
+        y += SHIELD + gap
         tracks[net] = (y, y + track)
-        y += track + BUS_GAP
+        y += track + gap
     shields.append((y, y + SHIELD))
     return tracks, shields
 
@@ -123,10 +133,10 @@ def draw(name="lobuf"):
     source_y = snap(vdd_rail[1] + 0.25)
     drain_top = source_y + source[1]["d"][1][3]
     ibuf_line = (snap(drain_top + 0.45), snap(drain_top + 0.45 + LINE))
-    out_tracks, out_shields = bus(snap(ibuf_line[1] + 0.6), NETS, OUT_TRACK)
+    out_tracks, out_shields = bus(snap(ibuf_line[1] + 0.6), OUT_ORDER, OUT_TRACK, OUT_GAP)
     follower_y = snap(out_shields[-1][1] + 0.6 + 1.12)
     top_rail = (snap(follower_y + 6.0), snap(follower_y + 6.0 + RAIL))
-    gate_tracks, gate_shields = bus(snap(top_rail[1] + 0.6), NETS, GATE_TRACK)
+    gate_tracks, gate_shields = bus(snap(top_rail[1] + 0.6), GATE_ORDER, GATE_TRACK, GATE_GAP)
     top_edge = snap(gate_shields[-1][1] + 0.6 + PIN_LENGTH)
 
     # CURRENT SOURCES AND DUMMIES
@@ -266,12 +276,14 @@ def draw(name="lobuf"):
     shield_reach = reach + (base - min(gate_len.values())) / 2 + 1.5
     for low, high in gate_shields:
         rect(top, "met3", (pin_centre - shield_reach, low, pin_centre + shield_reach, high))
-    shield_top = gate_shields[-1]
+    # pin shields run down through the bus beside the pin stubs; the outer two
+    # stop above the lowest track, where the risers of its middle halves land
     for i in range(5):
         x = snap(pin_centre + (i - 2) * (PIN + PIN_SHIELD + 2 * PIN_GAP))
-        box = (x - PIN_SHIELD / 2, shield_top[0], x + PIN_SHIELD / 2, top_edge)
-        rect(top, "met2", box)
-        via_stack(top, "met2", "met3", (x - 0.25, shield_top[0], x + 0.25, shield_top[1]))
+        reached = gate_shields[1:] if i in (0, 4) else gate_shields
+        rect(top, "met2", (x - PIN_SHIELD / 2, reached[0][0], x + PIN_SHIELD / 2, top_edge))
+        for low, high in reached:
+            via_stack(top, "met2", "met3", (x - 0.25, low, x + 0.25, high))
 
     # gate-bus shields drop to the top rail at both ends
     drops = []
