@@ -220,7 +220,9 @@ def draw(name="lobuf"):
     # Each net's follower and source stubs meet on its own met3 track, and its
     # pin stub drops from the track to the bottom edge. The two stub pairs of a
     # net add up to the same length on every track, so only the pin stub
-    # differs, and each track is shortened by what its pin stub adds.
+    # differs, and each track is shortened by what its pin stub adds. Every lo
+    # route (four stubs, track and pin stub, along their centre lines) is then
+    # 149.355 um long to the grid, on tracks of 106.8 (ip) to 112.2 um (qn).
     out_len = {}
     for net in NETS:
         low, high = out_tracks[net]
@@ -248,8 +250,10 @@ def draw(name="lobuf"):
         rect(top, "met3", (-strap_x[1], low, strap_x[1], high))
 
     # GATE BUS
-    # The same balance on the inputs: the pin stub runs up from the track and
-    # both risers down from it.
+    # The same balance on the inputs, where the pin stub runs up from the
+    # track and both risers down from it. Every input route (pin stub, track
+    # and two risers) is 77.9 um long to the grid, on tracks of 50.4 (qp) to
+    # 58.8 um (qn). main() prints every route.
     pin_centre = snap(sum(x for x, _ in gate_risers[NETS[ORDER[3]]]) / 2)
     in_pin_x = {net: snap(pin_centre + (i - 1.5) * (PIN + PIN_SHIELD + 2 * PIN_GAP)) for i, net in enumerate(NETS)}
     gate_len = {}
