@@ -1,6 +1,8 @@
 * lobuf_gain: output buffers alone, driven in quadrature at 300 MHz into the mixer gates
 .include $ROOT/cells/bias.spice
 .include $ROOT/benches/mixer_load.spice
+
+* by_corner() comes with the source's start points, which read hi
 .param hi = 1
 .include $ROOT/benches/start_points.spice
 
@@ -8,7 +10,7 @@
 * Common mode and fundamental of ip, in, qp, qn at the source's 300 MHz point,
 * one side of each pair. They were read from the quad runs (hi 1) of make
 * check on ebce6c2, extracted core, replayed with the four nodes saved:
-* mean and fundamental over the last 12 cycles.
+* mean and fundamental over the last 12 cycles. Q lags I by a quarter period.
 *   corner           common mode   differential fundamental
 *   tt               0.478 V       0.884 V
 *   ss_cold          0.487 V       1.010 V
@@ -16,6 +18,7 @@
 *   ff_hot           0.471 V       0.738 V
 *   ff_hot_low_vdd   0.471 V       0.741 V
 .param fdrive = 300e6
+.csparam fdrive = {fdrive}
 bcm cm 0 v = by_corner(0.478, 0.487, 0.522, 0.471, 0.471)
 bamp amp 0 v = by_corner(0.442, 0.505, 0.4765, 0.369, 0.3705)
 bip ip 0 v = v(cm) + v(amp) * sin(2 * pi * fdrive * time)
@@ -43,7 +46,7 @@ cwlqn lo_qn 0 20f
 save ip in qp qn lo_ip lo_in lo_qp lo_qn
 
 * The followers settle within a few cycles, so the last 10 of 30 are measured.
-let f = 300e6
+let f = fdrive
 let tstop = 30 / f
 let tstep = 1 / (f * 200)
 let tfrom = tstop - 10 / f
