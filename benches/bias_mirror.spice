@@ -35,6 +35,15 @@ if ibuf_err > ildo_err
   let worst = ibuf_err
 end
 echo "drains: ildo $&v(ildo) V, ibuf $&v(ibuf) V, vbn $&v(vbn) V"
+* The chip's reference feeds iref from vdd through a PMOS mirror, which
+* needs about 0.3 V. A pin above that voids the run, because an ideal source
+* would hide a switch or diode that starves the reference.
+let headroom = v(vdd) - v(iref)
+echo "iref pin $&v(iref) V, $&headroom V under vdd"
+if headroom < 0.3
+  echo "Error: the iref pin leaves the reference less than 0.3 V"
+  quit 1
+end
 echo "ildo_ua = $&ildo_ua"
 echo "ibuf_ua = $&ibuf_ua"
 echo "mirror_err_pct = $&worst"

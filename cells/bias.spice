@@ -15,7 +15,9 @@ xpenc enc enn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * IREF SWITCH
 * Opens the pin in power-down, so the reference that feeds it from vdd
-* stops. 4 um leaves about 10 mV across it at 20 uA and ss_cold.
+* stops. A pfet gated by pd, because an nfet gated by pdb sits at its
+* threshold one diode above vss at ss_cold. The pin then stays at least
+* 0.47 V under vdd (ss_cold) for the chip's PMOS reference.
 xsiref irefi pd iref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 
 * REFERENCE DIODE

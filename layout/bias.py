@@ -56,6 +56,7 @@ LOGIC_L = 0.15
 LOGIC_SPACE = 0.6       # gate riser to the next column
 LOGIC_CLEAR = 0.3       # metal clearance kept around the channel
 RES_GAP = 1.5           # lone nfets to the resistor's marker
+LONE_LIFT = 0.15        # keeps the lone pfet's source strap off the vdd rail
 
 LEFT_MARGIN = 3.0       # pin risers and the vss join left of the array
 PIN_RISERS = {"pd": 0.9, "pdb": 1.8}
@@ -245,9 +246,9 @@ def draw_logic(top, x0, vss_low):
 
 
 def lone_pfet(top, x, gate, p, pc, p_origin, track_y, pins, hooks):
-    """A pfet in the p row with its gate on a channel track and both ends
-    brought up to met3; returns the next column's x."""
-    pp = place(top, pc, x, p_origin, False)
+    """A pfet in the p row, lifted off the vdd rail, with its gate on a channel
+    track and both ends brought up to met3; returns the next column's x."""
+    pp = place(top, pc, x, p_origin + LONE_LIFT, False)
     g = pp["g"][1]
     riser = (g[0], g[1], g[2], track_y[gate] + WIRE / 2)
     rect(top, "met1", riser)
@@ -321,7 +322,7 @@ def draw(name="bias"):
         top.add(gdstk.Reference(tap, (rail[0] + TAP_INSET, (rail[1] + rail[3]) / 2 - 0.21)))
     rect(top, "met1", (0, vss_mid[1], 0.6, vss_top[3]))
     well_right = logic["right"]
-    rect(top, "nwell", (TAP_INSET - 0.21, vdd[1] + 0.19, well_right, logic["p_top"] + 0.3))
+    rect(top, "nwell", (TAP_INSET - 0.21, vdd[1] + 0.19, well_right, logic["p_top"] + LONE_LIFT + 0.3))
 
     # PINS
     bottom, ceiling = vdd[1], vss_top[3]
