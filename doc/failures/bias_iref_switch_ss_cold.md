@@ -4,4 +4,4 @@
 
 **Cause.** xsiref (nfet_01v8, 4 um by 0.15 um) has its gate on pdb at vdd and its source on irefi, one diode voltage up (0.77 V at ss_cold). It is left with 0.85 V of gate drive against a threshold of 0.90 V, raised by body effect and the cold. Every bench feeds iref from an ideal source, which hides this by lifting the pin above vdd. Near 3 V the switch's drain junction also leaks, and 0.13 uA of the 20 uA never reaches the diode on the schematic at ss_cold.
 
-**Fix.** xsiref is now a pfet_01v8 of the same size from iref to irefi, gated by pd, with its n-well on vdd. With 20 uA into the pin, the pin sits at 0.86 to 1.15 V (ss_cold), at least 0.47 V under vdd, and the mirror error is 1.27 to 4.29 % (ff_hot) on the extracted block (`signoff run signoff/bias.toml` on the commit that made the change). The bias testbench now fails a run whose pin leaves the reference less than 0.3 V, so an ideal source can no longer hide a starved pin.
+**Fix.** xsiref is now a pfet_01v8 of the same size from iref to irefi, gated by pd, with its n-well on vdd. With 20 uA into the pin, the pin sits at 0.86 to 1.15 V (ss_cold), at least 0.47 V under vdd, and the mirror error is 1.27 to 4.29 % (ff_hot) on the extracted block (`signoff run signoff/bias.toml` on b182392). The bias testbench now fails a run whose pin leaves the reference less than 0.3 V, so an ideal source can no longer hide a starved pin.
