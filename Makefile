@@ -13,7 +13,7 @@ build/tables/%/summary.txt: sizing/tables.py
 
 # LAYOUT
 # Each GDS is built from its script and never committed.
-DRAWN := tio_core
+DRAWN := tio_core ldo
 
 layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
 
