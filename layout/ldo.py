@@ -5,7 +5,7 @@ import os
 
 import gdstk
 
-from devices import cut_array, label, mos, rect, snap, tap_row, via_stack
+from devices import label, mos, rect, snap, tap_row, via_stack
 from gm_pair import place
 from passives import mim, resistor
 
@@ -135,14 +135,6 @@ def rail(top, kind, placed, x0, x1, y, flip):
     return box
 
 
-def row_top(placed):
-    return max(max(box[3] for _, box in pins.values()) for pins in placed)
-
-
-def row_bottom(placed):
-    return min(min(box[1] for _, box in pins.values()) for pins in placed)
-
-
 def extent(device):
     """Lowest and highest y of a unit's pins, unflipped."""
     boxes = [box for _, box in device[1].values()]
@@ -250,7 +242,7 @@ def draw(name="ldo"):
 
     # ROW CONTENTS
     # l and r are the left and right halves of a matched pair, d a dummy
-    def pick(order, left, right, spare, left_device=None):
+    def pick(order, left, right, spare):
         return [{"d": spare, "l": left, "r": right}[tag] for tag in order]
 
     s1_order, s2_order = "dlrrlrd", "drllrld"
@@ -482,10 +474,11 @@ def draw(name="ldo"):
     via_stack(top, "met1", "met2", (box[0], box[1], box[2], box[3]))
 
     # VDD STRAPS
-    strap = rect(top, "met4", (edge, pass_pins["vdd_bar"][1], right, height))
+    # One met4 sheet runs from the pass device's vdd bar under the amplifier
+    # to the strap on the right edge; it stops 1 um short of the vgm sheet.
     bar = pass_pins["vdd_bar"]
-    rect(top, "met4", (bar[0], bar[1], edge, bar[3]))
-    rect(top, "met4", (snap(bar[2] + 1.3), bar[1], edge, snap(Y_PASS + 9.0)))
+    strap = rect(top, "met4", (edge, bar[1], right, height))
+    rect(top, "met4", (bar[0], bar[1], edge, snap(pass_pins["vgm_sheet"][1] - 1.0)))
     for key in ("vdd0", "vdd1", "cb_tap"):
         box = rails[key]
         rect(top, "met1", (box[2] - 0.5, box[1], right, box[3]))
