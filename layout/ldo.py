@@ -82,19 +82,6 @@ class Wiring:
     def y(self, key):
         return self.tracks[key][0]
 
-    def stub(self, pin, key, x=None, width=TRACK):
-        """met1 from a pin's box to a track, with its via."""
-        box = pin[1] if isinstance(pin[1], tuple) else pin
-        if x is None:
-            x0, x1 = box[0], box[2]
-        else:
-            x0, x1 = x, x + width
-        y = self.y(key)
-        middle = (box[1] + box[3]) / 2
-        rect(self.top, "met1", (x0, min(middle, y), x1, max(middle, y + TRACK)))
-        via_stack(self.top, "met1", "met2", (x0, y, x1, y + TRACK))
-        self.reach(key, x0, x1)
-
     def riser(self, x, keys, extra=()):
         """met3 at x through the tracks of keys, with a via on each; extra adds y spans to cover."""
         ys = [self.y(key) for key in keys]
@@ -115,12 +102,12 @@ class Wiring:
 # ROWS
 
 def row(top, units, x, y, flip):
-    """Units left to right from x, diffusion from y upward (or downward, flipped); returns their pins and the row's end."""
+    """Units left to right from x, diffusion from y upward (or downward, flipped); returns their pins."""
     placed = []
     for device in units:
         placed.append(place(top, device, x, y, flip))
         x = snap(x + device[1]["diff"][1][2] + GAP)
-    return placed, snap(x - GAP)
+    return placed
 
 
 def rail(top, kind, placed, x0, x1, y, flip):
@@ -241,7 +228,9 @@ def draw(name="ldo"):
     load_dummy = dummy("ldo_load_dummy", "pfet", 10, 0.5, 1, True)
 
     # ROW CONTENTS
-    # l and r are the left and right halves of a matched pair, d a dummy
+    # l and r are the two halves of a matched pair, d a dummy. The sinks and
+    # the input pair are two rows each, one the other's complement, so each
+    # pair's centroids meet in x.
     def pick(order, left, right, spare):
         return [{"d": spare, "l": left, "r": right}[tag] for tag in order]
 
@@ -266,37 +255,37 @@ def draw(name="ldo"):
 
     # ROWS, BOTTOM TO TOP
     y = snap(Y_BOTTOM_RAIL + TAP + TAP_SPACE)
-    s1_pins, _ = row(top, s1, start(s1), y, False)
+    s1_pins = row(top, s1, start(s1), y, False)
     rails = {"vss0": rail(top, "ptap", s1_pins, start(s1) - 0.5, start(s1) + row_width(s1) + 0.5, y, False)}
     c1 = wiring.channel(["s1_foldl", "s1_foldr", "s1_snkref", "s2_snkref", "s2_foldr", "s2_foldl"],
                         y + span(s1, False)[1])
     y = snap(c1 - span(s2, True)[0])
-    s2_pins, _ = row(top, s2, start(s2), y, True)
+    s2_pins = row(top, s2, start(s2), y, True)
     rails["vss1"] = rail(top, "ptap", s2_pins, start(s2) - 0.5, start(s2) + row_width(s2) + 0.5, y, True)
     c2 = wiring.channel(["c2_foldl", "c2_foldr"], rails["vss1"][3])
     y = snap(c2 - span(cn, False)[0])
-    cn_pins, _ = row(top, cn, start(cn), y, False)
+    cn_pins = row(top, cn, start(cn), y, False)
     c3 = wiring.channel(["cn_vgm", "cn_pd", "cn_vbn", "cn_vcp", "cn_snkref", "cn_vcn", "cn_pgate", "cn_mirror"],
                         y + span(cn, False)[1])
     y = snap(c3 + 0.3 + TAP + TAP_SPACE)
-    p1_pins, _ = row(top, p1, start(p1), y, False)
+    p1_pins = row(top, p1, start(p1), y, False)
     rails["tail0"] = rail(top, "ntap", p1_pins, start(p1) - 0.5, start(p1) + row_width(p1) + 0.5, y, False)
     cpair = wiring.channel(["p1_foldl", "p1_foldr", "p1_fb", "p1_vctrl", "cp_tap", "p2_vctrl", "p2_fb", "p2_foldr", "p2_foldl"],
                            y + span(p1, False)[1])
     y = snap(cpair - span(p2, True)[0])
-    p2_pins, _ = row(top, p2, start(p2), y, True)
+    p2_pins = row(top, p2, start(p2), y, True)
     rails["tail1"] = rail(top, "ntap", p2_pins, start(p2) - 0.5, start(p2) + row_width(p2) + 0.5, y, True)
     y = snap(rails["tail1"][3] + 0.25 + WELL_SPACE + 0.25 + TAP + TAP_SPACE)
-    pb_pins, _ = row(top, pb, start(pb), y, False)
+    pb_pins = row(top, pb, start(pb), y, False)
     rails["vdd0"] = rail(top, "ntap", pb_pins, start(cp) - 0.5, start(cp) + row_width(cp) + 0.5, y, False)
     cb = wiring.channel(["pb_tail", "pb_ildo", "pb_snkref", "pb_vcn", "pb_vcp", "pb_pdb", "pb_pgate", "cb_tap",
                          "casp_vcp", "casp_pgate", "casp_mirror"], y + span(pb, False)[1])
     y = snap(cb - span(cp, True)[0])
-    cp_pins, _ = row(top, cp, start(cp), y, True)
+    cp_pins = row(top, cp, start(cp), y, True)
     cl = wiring.channel(["casp_cascl", "casp_cascr", "load_cascl", "load_cascr", "load_mirror"],
                         y + span(cp, True)[1])
     y = snap(cl - span(ld, True)[0])
-    ld_pins, _ = row(top, ld, start(ld), y, True)
+    ld_pins = row(top, ld, start(ld), y, True)
     rails["vdd1"] = rail(top, "ntap", ld_pins, start(cp) - 0.5, start(cp) + row_width(cp) + 0.5, y, True)
     height = snap(rails["vdd1"][3] + 1.0)
 
@@ -490,7 +479,7 @@ def draw(name="ldo"):
     vgm = (0, pass_pins["vgm_sheet"][1], 1.0, pass_pins["vgm_sheet"][3])
     pins.update({"vgm": ("met4", vgm), "vsense": ("met2", (0, vsense[1], 1.0, vsense[3])),
                  "vctrl": ("met2", vctrl), "vdd": ("met4", (edge, strap[1], right, strap[3])),
-                 "vss": ("met2", (snap(right - 1.0), vss[1], right, vss[3]))})
+                 "vss": ("met2", vss)})
     for net, (layer, box) in pins.items():
         label(top, layer, net, box)
     return top, pins
