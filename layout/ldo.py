@@ -418,7 +418,7 @@ def draw(name="ldo"):
     wiring.riser(band["cascr"], ["casp_cascr", "load_cascr"])
     wiring.riser(band["vctrl"], ["p1_vctrl", "p2_vctrl"])
     wiring.reach("p2_vctrl", band["vctrl"], right)
-    vctrl = (snap(right - 1.0), wiring.y("p2_vctrl"), right, snap(wiring.y("p2_vctrl") + TRACK))
+    vctrl = rect(top, "met2", (snap(right - 1.0), snap(wiring.y("p2_vctrl") - 0.2), right, snap(wiring.y("p2_vctrl") + 0.6)))
 
     # wires from the left column land on their risers
     for net, keys, wire in (("pgate", ["cn_pgate", "pb_pgate", "casp_pgate"], gate_wire),
