@@ -116,10 +116,15 @@ def rail(top, kind, placed, x0, x1, y, flip):
     y_tap = snap(y - TAP_SPACE - TAP) if not flip else snap(y + TAP_SPACE)
     top.add(gdstk.Reference(cell, (x0, y_tap)))
     box = (x0, y_tap, x1, y_tap + TAP)
+    join(top, placed, box)
+    return box
+
+
+def join(top, placed, box):
+    """Every source strap of a row onto a rail."""
     for pins in placed:
         s = pins["s"][1]
         rect(top, "met1", (s[0], min(s[1], box[1]), s[2], max(s[3], box[3])))
-    return box
 
 
 def extent(device):
@@ -189,7 +194,7 @@ VDD_STRAP = 3.0
 X_PASS, Y_PASS = 2.0, 5.0
 X_CC, Y_CC = 2.0, 26.0
 X_RZERO, Y_RZERO = 25.0, 90.0
-X_DIVIDER, Y_DIVIDER = 3.0, 95.0
+X_DIVIDER, Y_DIVIDER = 3.0, 96.5
 
 # PASS DEVICE
 PASS_W, PASS_L, PASS_NF = 400, 0.18, 40
@@ -214,8 +219,8 @@ def draw(name="ldo"):
     vcpsnk = unit("ldo_vcpsnk", "nfet", 5, 2, 1)
     minload = unit("ldo_minload", "nfet", 50, 2, 10)
     pdvgm = unit("ldo_pdvgm", "nfet", 4, 0.15, 1)
-    pair = unit("ldo_in", "pfet", 160, 1, 8, True)
-    pair_dummy = dummy("ldo_in_dummy", "pfet", 40, 1, 2, True)
+    pair = unit("ldo_in", "pfet", 80, 1, 8, True)
+    pair_dummy = dummy("ldo_in_dummy", "pfet", 20, 1, 2, True)
     tail = unit("ldo_tail", "pfet", 225, 1, 15, True)
     pbias = unit("ldo_pbias", "pfet", 30, 1, 3, True)
     source = unit("ldo_source", "pfet", 15, 1, 2, True)
@@ -228,15 +233,16 @@ def draw(name="ldo"):
     load_dummy = dummy("ldo_load_dummy", "pfet", 10, 0.5, 1, True)
 
     # ROW CONTENTS
-    # l and r are the two halves of a matched pair, d a dummy. The sinks and
-    # the input pair are two rows each, one the other's complement, so each
-    # pair's centroids meet in x.
+    # l and r are the two halves of a matched pair, d a dummy. The input pair
+    # is four rows (ABBA, BAAB, BAAB, ABBA), so its halves share one centroid.
+    # The sinks are two rows, one the other's complement; their centroids
+    # meet in x and lie 0.2 of a row pitch apart in y.
     def pick(order, left, right, spare):
         return [{"d": spare, "l": left, "r": right}[tag] for tag in order]
 
     s1_order, s2_order = "dlrrlrd", "drllrld"
     cn_order = "dlrrld"
-    p1_order, p2_order = "dlrrld", "drllrd"
+    p1_order, p2_order, p3_order, p4_order = "dlrrld", "drllrd", "drllrd", "dlrrld"
     casp_order = "dlrrllrrld"
     load_order = "dlrrllrd"
     s1 = pick(s1_order, sink, sink, sink_dummy)
@@ -244,6 +250,8 @@ def draw(name="ldo"):
     cn = pick(cn_order, casn, casn, casn_dummy) + [snkref, vcn, vcpsnk, minload, pdvgm]
     p1 = pick(p1_order, pair, pair, pair_dummy)
     p2 = pick(p2_order, pair, pair, pair_dummy)
+    p3 = pick(p3_order, pair, pair, pair_dummy)
+    p4 = pick(p4_order, pair, pair, pair_dummy)
     pb = [tail, pbias, source, source, vcp, pdildo, pdgate]
     cp = pick(casp_order, casp, casp, casp_dummy)
     ld = pick(load_order, load, load, load_dummy)
@@ -270,12 +278,20 @@ def draw(name="ldo"):
     y = snap(c3 + 0.3 + TAP + TAP_SPACE)
     p1_pins = row(top, p1, start(p1), y, False)
     rails["tail0"] = rail(top, "ntap", p1_pins, start(p1) - 0.5, start(p1) + row_width(p1) + 0.5, y, False)
-    cpair = wiring.channel(["p1_foldl", "p1_foldr", "p1_fb", "p1_vctrl", "cp_tap", "p2_vctrl", "p2_fb", "p2_foldr", "p2_foldl"],
+    cpair = wiring.channel(["p1_foldl", "p1_foldr", "p1_fb", "p1_vctrl", "cp1_tap", "p2_vctrl", "p2_fb", "p2_foldr", "p2_foldl"],
                            y + span(p1, False)[1])
     y = snap(cpair - span(p2, True)[0])
     p2_pins = row(top, p2, start(p2), y, True)
     rails["tail1"] = rail(top, "ntap", p2_pins, start(p2) - 0.5, start(p2) + row_width(p2) + 0.5, y, True)
-    y = snap(rails["tail1"][3] + 0.25 + WELL_SPACE + 0.25 + TAP + TAP_SPACE)
+    y = snap(rails["tail1"][3] + TAP_SPACE)
+    p3_pins = row(top, p3, start(p3), y, False)
+    join(top, p3_pins, rails["tail1"])
+    cpair = wiring.channel(["p3_foldl", "p3_foldr", "p3_fb", "p3_vctrl", "cp2_tap", "p4_vctrl", "p4_fb", "p4_foldr", "p4_foldl"],
+                           y + span(p3, False)[1])
+    y = snap(cpair - span(p4, True)[0])
+    p4_pins = row(top, p4, start(p4), y, True)
+    rails["tail2"] = rail(top, "ntap", p4_pins, start(p4) - 0.5, start(p4) + row_width(p4) + 0.5, y, True)
+    y = snap(rails["tail2"][3] + 0.25 + WELL_SPACE + 0.25 + TAP + TAP_SPACE)
     pb_pins = row(top, pb, start(pb), y, False)
     rails["vdd0"] = rail(top, "ntap", pb_pins, start(cp) - 0.5, start(cp) + row_width(cp) + 0.5, y, False)
     cb = wiring.channel(["pb_tail", "pb_ildo", "pb_snkref", "pb_vcn", "pb_vcp", "pb_pdb", "pb_pgate", "cb_tap",
@@ -294,7 +310,7 @@ def draw(name="ldo"):
     x0 = min(min(rails["vdd0"][0], rails["vdd1"][0]), min(p["diff"][1][0] for p in pfets) - 0.6)
     x1 = max(max(rails["vdd0"][2], rails["vdd1"][2]), max(p["g"][1][2] for p in pfets) + 0.6)
     rect(top, "nwell", (x0, rails["vdd0"][1] - 0.25, x1, rails["vdd1"][3] + 0.25))
-    rect(top, "nwell", (rails["tail0"][0] - 0.3, rails["tail0"][1] - 0.25, rails["tail0"][2] + 0.3, rails["tail1"][3] + 0.25))
+    rect(top, "nwell", (rails["tail0"][0] - 0.3, rails["tail0"][1] - 0.25, rails["tail0"][2] + 0.3, rails["tail2"][3] + 0.25))
 
     # SINKS
     for row_pins, order, prefix in ((s1_pins, s1_order, "s1"), (s2_pins, s2_order, "s2")):
@@ -319,7 +335,8 @@ def draw(name="ldo"):
         to_rail(top, p, rails["vss1"])
 
     # INPUT PAIR
-    for row_pins, order, prefix in ((p1_pins, p1_order, "p1"), (p2_pins, p2_order, "p2")):
+    for row_pins, order, prefix in ((p1_pins, p1_order, "p1"), (p2_pins, p2_order, "p2"),
+                                    (p3_pins, p3_order, "p3"), (p4_pins, p4_order, "p4")):
         for p, tag in zip(row_pins, order):
             if tag != "d":
                 drain_stub(wiring, p, f"{prefix}_fold{tag}")
@@ -408,21 +425,22 @@ def draw(name="ldo"):
     band = {net: snap(X_AMPLIFIER + AMPLIFIER_WIDTH + BAND_GAP + index * RISER_PITCH) for index, net in enumerate(RISERS)}
     edge = snap(band[RISERS[-1]] + 1.5)
     right = snap(edge + VDD_STRAP)
-    wiring.riser(band["foldl"], ["s1_foldl", "s2_foldl", "c2_foldl", "p1_foldl", "p2_foldl"])
-    wiring.riser(band["foldr"], ["s1_foldr", "s2_foldr", "c2_foldr", "p1_foldr", "p2_foldr"])
+    pairs = ("p1", "p2", "p3", "p4")
+    wiring.riser(band["foldl"], ["s1_foldl", "s2_foldl", "c2_foldl"] + [f"{p}_foldl" for p in pairs])
+    wiring.riser(band["foldr"], ["s1_foldr", "s2_foldr", "c2_foldr"] + [f"{p}_foldr" for p in pairs])
     wiring.riser(band["snkref"], ["s1_snkref", "s2_snkref", "cn_snkref", "pb_snkref"])
     wiring.riser(band["vcn"], ["cn_vcn", "pb_vcn"])
     wiring.riser(band["vcp"], ["cn_vcp", "pb_vcp", "casp_vcp"])
     wiring.riser(band["mirror"], ["cn_mirror", "casp_mirror", "load_mirror"])
     wiring.riser(band["cascl"], ["casp_cascl", "load_cascl"])
     wiring.riser(band["cascr"], ["casp_cascr", "load_cascr"])
-    wiring.riser(band["vctrl"], ["p1_vctrl", "p2_vctrl"])
+    wiring.riser(band["vctrl"], [f"{p}_vctrl" for p in pairs])
     wiring.reach("p2_vctrl", band["vctrl"], right)
     vctrl = rect(top, "met2", (snap(right - 1.0), snap(wiring.y("p2_vctrl") - 0.2), right, snap(wiring.y("p2_vctrl") + 0.6)))
 
     # wires from the left column land on their risers
     for net, keys, wire in (("pgate", ["cn_pgate", "pb_pgate", "casp_pgate"], gate_wire),
-                            ("pgate", [], zero_wire), ("fb", ["p1_fb", "p2_fb"], fb_wire),
+                            ("pgate", [], zero_wire), ("fb", [f"{p}_fb" for p in pairs], fb_wire),
                             ("vss", [], vss_wire)):
         x = band[net]
         rect(top, "met2", (wire[0], wire[1], x + TRACK, wire[2]))
@@ -430,7 +448,7 @@ def draw(name="ldo"):
         wiring.riser(x, keys, extra=[(wire[1], wire[1] + TRACK)])
 
     # taps inside the pair's and the PMOS channel
-    for key, net, row_pins in (("cp_tap", "tail", p1_pins), ("cb_tap", "vdd", cp_pins)):
+    for key, net, row_pins in (("cp1_tap", "tail", p1_pins), ("cp2_tap", "tail", p3_pins), ("cb_tap", "vdd", cp_pins)):
         y = wiring.taps[key]
         x0 = snap(min(p["diff"][1][0] for p in row_pins) - 0.3)
         x1 = snap(max(p["diff"][1][2] for p in row_pins) + 0.3)
@@ -438,7 +456,7 @@ def draw(name="ldo"):
         rails[key] = (x0, y, x1, snap(y + TAP))
 
     # rails onto their risers
-    for net, names in (("tail", ("tail0", "tail1", "cp_tap")), ("vss", ("vss0", "vss1"))):
+    for net, names in (("tail", ("tail0", "tail1", "tail2", "cp1_tap", "cp2_tap")), ("vss", ("vss0", "vss1"))):
         x = band[net]
         for key in names:
             box = rails[key]
