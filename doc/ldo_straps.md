@@ -46,4 +46,4 @@ The vdd side has the same columns, strips and vias. Its met4 sheet is 12.2 um hi
 | met4 vdd sheet | 12.2 um | 7.5 mA | 83 mA | 11 |
 | met4 vdd strap on the right edge | 3 um | 7.5 mA | 20.4 mA | 2.7 |
 
-The narrowest part is the strip of one column, at half its limit. The figures are for the drawing of commit aeb2b3e (`make build/gds/ldo.gds`), with the via counts read from that GDS.
+The narrowest part is the strip of one column, at half its limit. The figures are for the drawing of commit 7ee2bc5 (`make build/gds/ldo.gds`), with the via counts read from that GDS.
