@@ -13,9 +13,9 @@ build/tables/%/summary.txt: sizing/tables.py
 
 # LAYOUT
 # Each GDS is built from its script and never committed.
-DRAWN := tio_core ldo bias lobuf
+DRAWN := tio_core ldo bias lobuf qosc
 
-layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds) build/lvs/qosc.spice
 
 build/gds/%.gds: $(wildcard layout/*.py)
 	$(PYTHON) layout/$*.py --out $@
