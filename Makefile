@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low_vdd
 
-.PHONY: all tables layout layout-png model typical test check review crossings pushing below-range mismatch sweeps datasheet clean
+.PHONY: all tables layout strap-loads layout-png model typical test check review crossings pushing below-range mismatch sweeps datasheet clean
 
 all: tables layout model
 
@@ -26,6 +26,12 @@ build/lvs/qosc.spice: cells/qosc.spice $(wildcard cells/*.spice)
 	mkdir -p $(@D)
 	{ for block in tio_core ldo bias lobuf; do echo ".include ../../cells/$$block.spice"; done; \
 	  grep -v '^cw' cells/qosc.spice; } > $@
+
+# Strap capacitances between blocks, from the extracted macro, into cells/qosc.spice
+strap-loads: layout
+	signoff extract signoff/qosc.toml
+	signoff extract signoff/macro.toml
+	$(PYTHON) layout/strap_loads.py --write
 
 layout-png: build/gds/tio_core.gds
 	$$PYTHON_EXE doc/layout_png.py

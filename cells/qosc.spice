@@ -1,6 +1,7 @@
 * Top level of the quadrature source. It only wires the blocks and adds the
-* estimated wire loads between them. The core's own wiring comes from its
-* extracted layout.
+* capacitance of the drawn straps between them on the integrator outputs and
+* vgm. Each block's own wiring comes from its extracted layout, and the bias
+* lines between blocks carry DC only.
 
 .subckt qosc vdd vss iref vctrl en hi pd lo_ip lo_in lo_qp lo_qn
 
@@ -11,12 +12,12 @@ xcore vgm vss vdd enc hi ip in qp qn tio_core
 xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn pd pdb lobuf
 
 * WIRE LOADS BETWEEN BLOCKS
-* Core to buffers about 40 um, regulator to core about 80 um. The route from
-* the lo pins to the mixer is part of the mixer load.
-cwbip ip vss 8f
-cwbin in vss 8f
-cwbqp qp vss 8f
-cwbqn qn vss 8f
-cwvgm vgm vss 16f
+* Straps of the drawn macro, written by layout/strap_loads.py from
+* signoff extract of the macro and its blocks on 29ef18b.
+cwbip ip vss 10.42f
+cwbin in vss 10.42f
+cwbqp qp vss 10.44f
+cwbqn qn vss 10.44f
+cwvgm vgm vss 11.96f
 
 .ends qosc
