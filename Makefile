@@ -33,7 +33,7 @@ strap-loads: layout
 	signoff extract signoff/macro.toml
 	$(PYTHON) layout/strap_loads.py --write
 
-layout-png: build/gds/tio_core.gds
+layout-png: build/gds/tio_core.gds build/gds/qosc.gds
 	$$PYTHON_EXE doc/layout_png.py
 
 # MODEL

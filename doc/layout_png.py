@@ -1,4 +1,4 @@
-"""Draws doc/layout.png from the built GDS of the core (run by make layout-png)."""
+"""Draws doc/layout.png of the core and doc/macro.png of the whole source from their built GDS (make layout-png)."""
 import os
 import sys
 from pathlib import Path
@@ -35,3 +35,4 @@ def main(gds=ROOT / "build/gds/tio_core.gds", png=ROOT / "doc/layout.png", width
 
 if __name__ == "__main__":
     main()
+    main(ROOT / "build/gds/qosc.gds", ROOT / "doc/macro.png")

@@ -95,7 +95,7 @@ POWER = 3.0             # width of the vdd and vss straps
 TOP_MARGIN = 3.0        # core top to the straps above it
 
 # Core metal that the straps meet, in the core's own coordinates
-CORE_VGM_ARM = (72.9, -78.44, 88.17, -77.44)       # met4, from the decoupling sheet
+CORE_VGM_ARM = (72.9, -79.44, 88.17, -76.44)       # met4, from the decoupling sheet
 CORE_VGM_STUB = (84.27, -36.255, 88.27, -35.455)   # met2, the labelled vgm pin
 CORE_VDD_RAIL = (-62.1, 76.585, 62.1, 77.185)      # met3
 CORE_VSS_PLATE = (-73.54, -95.68, 73.54, -58.2)    # met3, the decoupling's bottom plate

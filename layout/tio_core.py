@@ -18,7 +18,7 @@ from devices import label, rect, snap, via_stack
 GM_GAP = 2.0            # transconductor's right edge to the array's bus overhang
 LANE_MARGIN = 0.6       # bus extension past the last jumper column
 VGM_STUB = 4.0          # vgm rail extended outward for its riser
-RISER = 1.0             # vgm and vss risers
+RISER = 3.0             # vgm risers: 14 via2 on the stub carry the clamped core's 3.4 mA a side at 90 C
 DECAP_GAP = 1.55        # bus bottom to the decoupling's vss ledge
 INVERTER_GAP = 3.0      # top rail of the array to the inverters' bottom
 SWITCH_CROSSING = 1.2   # hid riser changes from met3 to met2 here, above the hib rail
