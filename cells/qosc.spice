@@ -13,11 +13,11 @@ xbuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn pd pdb lobuf
 
 * WIRE LOADS BETWEEN BLOCKS
 * Straps of the drawn macro, written by layout/strap_loads.py from
-* signoff extract of the macro and its blocks on 29ef18b.
+* signoff extract of the macro and its blocks on f109ec1.
 cwbip ip vss 10.42f
 cwbin in vss 10.42f
 cwbqp qp vss 10.44f
 cwbqn qn vss 10.44f
-cwvgm vgm vss 11.96f
+cwvgm vgm vss 11.69f
 
 .ends qosc
