@@ -10,6 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import gdstk
 import matplotlib
 
 matplotlib.use("Agg")
@@ -17,7 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = {"qosc": ROOT / "signoff/qosc.toml", "tio_core": ROOT / "signoff/tio_core.toml"}
-EXTRACTED = "tio_core, extracted by Magic"
+DRAWN = ["ldo", "bias", "lobuf", "macro"]     # configurations of the drawn leaves and the macro
+EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic$", re.MULTILINE)
 RANGES = {"0": "low", "1": "high"}
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_hot": "tab:red",
@@ -196,14 +198,17 @@ def blocks(text):
 
 def core_source(folder):
     # signoff's values.csv names every row of a models run schematic, so the
-    # core's netlist is read from the run's own cells file.
+    # netlist of each block is read from the run's own cells file.
     cells = need(Path(folder) / "cells.spice").read_text()
     deck = Path(folder) / "run.sp"
     names = blocks(cells) + (blocks(deck.read_text()) if deck.is_file() else [])
-    others = sorted({name for name in names if name != "tio_core" and not name.startswith("mixer")})
-    if EXTRACTED not in cells:
+    drawn = sorted(set(EXTRACTED.findall(cells)))
+    schematic = sorted({name for name in names if name not in drawn and not name.startswith("mixer")})
+    if not drawn:
         return "schematic"
-    return "extracted layout (core)" + (f", schematic {', '.join(others)}" if others else "")
+    if not schematic:
+        return "extracted layout (every block of the run)"
+    return f"extracted layout ({', '.join(drawn)}), schematic {', '.join(schematic)}"
 
 
 def row_source(run, spec, values):
@@ -688,9 +693,16 @@ def build(args):
     configs = {name: load_config(path) for name, path in CONFIGS.items()}
     qosc, core = configs["qosc"], configs["tio_core"]
     runs = {"qosc": Path(args.run), "tio_core": Path(args.core_run)}
+    runs.update({name: Path(args.drawn_runs) / name for name in DRAWN})
     infos = {name: read_report(run) for name, run in runs.items()}
+    configs.update({name: load_config(ROOT / f"signoff/{name}.toml") for name in DRAWN})
+    macro_gds = need(Path(args.macro_gds))
 
     # inputs, read before anything is written
+    drawn_rows = []
+    for name in DRAWN:
+        lines, _ = spec_table(name, configs[name], runs[name], infos[name])
+        drawn_rows += lines["project"] + lines["specification"]
     tables = {"specification": [], "project": []}
     for name in ("qosc", "tio_core"):
         lines, values = spec_table(name, configs[name], runs[name], infos[name])
@@ -716,6 +728,9 @@ def build(args):
     pin_table, pins = readme_pins(ROOT / "README.md")
     load = mixer_load(ROOT / "benches/mixer_load.spice")
     layout = need(ROOT / "doc/layout.png")
+    macro_png = need(ROOT / "doc/macro.png")
+    (x0, y0), (x1, y1) = gdstk.read_gds(str(macro_gds)).top_level()[0].bounding_box()
+    macro_size = (x1 - x0, y1 - y0)
     bands = band_edges(qosc)
 
     tune_names = {spec["name"] for spec in qosc["rows"] if spec["figure"] == "tune.freq_mhz"}
@@ -734,13 +749,13 @@ def build(args):
 
     document = compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pin_table,
                        conditions(qosc, pins, load), bands, os.path.relpath(layout, out.resolve()), noise,
-                       power_down)
+                       power_down, drawn_rows, (os.path.relpath(macro_png, out.resolve()), macro_size))
     (out / "datasheet.md").write_text(document)
     return out / "datasheet.md"
 
 
 def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pin_table, condition_rows, bands,
-            layout, noise, power_down):
+            layout, noise, power_down, drawn_rows, macro):
     low, high = bands["low"], bands["high"]
     text = [
         "# coupledint-iq datasheet",
@@ -750,6 +765,7 @@ def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pi
         "",
         run_line("qosc", runs["qosc"], infos["qosc"]),
         run_line("tio_core", runs["tio_core"], infos["tio_core"]),
+        *[run_line(name, runs[name], infos[name]) for name in DRAWN],
         record_line("Mismatch", mismatch),
         record_line("Tuning sweep", sweeps),
         "",
@@ -805,12 +821,36 @@ def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pi
     text += noise_section(runs, noise)
     text += power_down_section(runs, power_down)
     text += OUTSIDE_SECTION
-    area = infos["tio_core"]["report"].get("figures", {}).get("tio_core.area_um2")
-    area_text = f"{fmt(area)} um2" if area is not None else "not in the run's report"
-    text += ["## Layout", "", f"![Drawn core]({layout})", "",
-             "The picture of the drawn core `tio_core` is made from its GDS by `doc/layout_png.py` "
-             f"(`make layout-png`). Its area (`tio_core.area_um2` of the tio_core run) is {area_text}.", ""]
+    text += layout_section(infos, layout, drawn_rows, macro)
     return "\n".join(text)
+
+
+def layout_section(infos, layout, drawn_rows, macro):
+    def area(name, cell):
+        value = infos[name]["report"].get("figures", {}).get(f"{cell}.area_um2")
+        return f"{fmt(value)} um2" if value is not None else "not in the run's report"
+
+    picture, (width, height) = macro
+    return [
+        "## Layout",
+        "",
+        f"![Drawn macro]({picture})",
+        "",
+        f"Every block is drawn, and the macro `qosc` is {fmt(width)} um by {fmt(height)} um ({area('macro', 'qosc')}, "
+        "`qosc.area_um2` of the macro run). The regulator stands right of the core, the buffers sit under it and the "
+        "bias block under the regulator. Every figure of the characteristics above comes from the extracted blocks, "
+        "and the straps between blocks enter the source's runs as the capacitances extracted from the macro "
+        "(`make strap-loads`). Each drawn block has its own configuration with one row on the block alone, and the "
+        "macro's configuration runs quadrature at 300 MHz on the whole extracted macro at tt.",
+        "",
+        markdown_table(TABLE_COLUMNS, drawn_rows),
+        "",
+        f"![Drawn core]({layout})",
+        "",
+        f"The core `tio_core` ({area('tio_core', 'tio_core')}) also has a configuration of its own, which runs it "
+        "alone at every corner. Both pictures are made from the GDS by `doc/layout_png.py` (`make layout-png`).",
+        "",
+    ]
 
 
 def tuning_section(record, summaries, bands):
@@ -988,6 +1028,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet")
     parser.add_argument("--run", default="build/signoff/qosc")
     parser.add_argument("--core-run", default="build/signoff/tio_core")
+    parser.add_argument("--drawn-runs", default="build/signoff", help="folder of the drawn blocks' and macro's runs")
+    parser.add_argument("--macro-gds", default="build/gds/qosc.gds")
     parser.add_argument("--mismatch", default="doc/records/mismatch.csv")
     parser.add_argument("--sweeps", default="doc/records/sweeps.csv")
     parser.add_argument("--out", default="doc")

@@ -72,7 +72,8 @@ def test_mismatch_record(reverse):
 
 def test_source_from_cells_file():
     extracted = datasheet.core_source(CASES / "sources/extracted")
-    assert extracted == "extracted layout (core), schematic bias, ldo"
+    assert extracted == "extracted layout (tio_core), schematic bias, ldo"
+    assert datasheet.core_source(CASES / "sources/drawn") == "extracted layout (every block of the run)"
     assert datasheet.core_source(CASES / "sources/schematic") == "schematic"
 
 
@@ -139,8 +140,21 @@ def test_noise_folder_of_unknown_corner_fails(tmp_path):
 
 # WHOLE DATASHEET
 
+def small_macro(folder):
+    # a stand-in for the macro's GDS: only its outline is read
+    import gdstk
+    cell = gdstk.Cell("qosc")
+    cell.add(gdstk.rectangle((0, 0), (320, 250), layer=68))
+    library = gdstk.Library()
+    library.add(cell)
+    path = folder / "qosc.gds"
+    library.write_gds(str(path))
+    return path
+
+
 def test_datasheet_from_small_runs(tmp_path):
     result = run_cli("--run", str(CASES / "qosc"), "--core-run", str(CASES / "tio_core"),
+                     "--drawn-runs", str(CASES / "drawn"), "--macro-gds", str(small_macro(tmp_path)),
                      "--mismatch", str(CASES / "mismatch.csv"), "--sweeps", str(CASES / "sweeps.csv"),
                      "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
@@ -152,6 +166,8 @@ def test_datasheet_from_small_runs(tmp_path):
     assert "linear-oscillator estimate from .noise" in table["phase_noise"]
     assert "(stretch)" in table["phase_noise"]
     assert "| model | qosc model |" in table["model_agreement"]
+    assert "| tt hi=1 | met | extracted layout (every block of the run) | macro quad |" in table["macro_quadrature"]
+    assert "`qosc` is 320 um by 250 um" in text
     assert "SIGNOFF FAIL" in text and "commit not recorded" in text
     assert "commit 1234567" in text
     noise = {line.split(" | ")[0].split("(`")[-1].rstrip("`)"): line for line in text.splitlines()

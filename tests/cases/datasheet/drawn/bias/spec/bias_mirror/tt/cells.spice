@@ -1,0 +1,3 @@
+* bias, extracted by Magic
+.subckt bias vdd vss
+.ends bias

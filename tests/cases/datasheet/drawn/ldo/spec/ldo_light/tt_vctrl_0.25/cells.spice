@@ -1,0 +1,3 @@
+* ldo, extracted by Magic
+.subckt ldo vdd vss
+.ends ldo

@@ -1,0 +1,3 @@
+* lobuf, extracted by Magic
+.subckt lobuf vdd vss
+.ends lobuf

@@ -1,0 +1,3 @@
+* qosc, extracted by Magic
+.subckt qosc vdd vss
+.ends qosc
