@@ -47,3 +47,15 @@ The vdd side has the same columns, strips and vias. Its met4 sheet is 12.2 um hi
 | met4 vdd strap on the right edge | 3 um | 7.5 mA | 20.4 mA | 2.7 |
 
 The narrowest part is the strip of one column, at half its limit. The figures are for the drawing of commit 7ee2bc5 (`make build/gds/ldo.gds`), with the via counts read from that GDS.
+
+## Macro strap to the core
+
+In the macro (`layout/qosc.py`) the regulator stands 3 um right of the core with its bottom on the core's, so its met4 vgm pin, 10 um high, faces the core's met4 arm from the vgm decoupling sheet. One met4 strap, 10 um high, spans the 8.0 um from the pin to the arm. The current enters the sheet, which feeds the risers of both transconductors alike, so the path to each integrator is the same. The divider senses vgm at the core's labelled pin, the met2 stub of Q's vgm rail, on a met2 line of its own, so the drop in the force path lies inside the loop.
+
+| Part | Geometry | Nominal | Maximum |
+|---|---|---|---|
+| regulator, drains to its vgm pin (above) | | 1.29 mV | 1.90 mV |
+| met4 strap to the core's arm | 10 um high, 8.0 um long, 0.8 squares, 7.5 mA | 0.28 mV | 0.34 mV |
+| total, pass device to the core's vgm arm | | 1.57 mV | 2.24 mV |
+
+The strap carries 68 mA at the 90 C limit, nine times the design current. Inside the core the arm and the risers were widened to 3 um for the clamped core's current (`doc/failures/core_vgm_riser_current.md`). The strap figures are for the drawing of commit f109ec1 (`make build/gds/qosc.gds`).
