@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low_vdd
 
-.PHONY: all tables layout strap-loads layout-png model typical test check review crossings pushing below-range mismatch sweeps datasheet clean
+.PHONY: all tables layout merged strap-loads layout-png model typical test check review crossings pushing below-range mismatch sweeps datasheet clean
 
 all: tables layout model
 
@@ -27,9 +27,16 @@ build/lvs/qosc.spice: cells/qosc.spice $(wildcard cells/*.spice)
 	{ for block in tio_core ldo bias lobuf; do echo ".include ../../cells/$$block.spice"; done; \
 	  grep -v '^cw' cells/qosc.spice; } > $@
 
+# The regulator, bias and buffers as Magic extracts them, with each
+# transistor's parallel fingers merged, for signoff/qosc.toml
+MERGED := ldo bias lobuf
+merged: layout
+	for cell in $(MERGED); do signoff extract signoff/$$cell.toml || exit 1; done
+	$(PYTHON) layout/merge_fingers.py $(MERGED)
+
 # Strap capacitances between blocks, from the extracted macro, into cells/qosc.spice
-strap-loads: layout
-	signoff extract signoff/qosc.toml
+strap-loads: merged
+	signoff extract signoff/tio_core.toml
 	signoff extract signoff/macro.toml
 	$(PYTHON) layout/strap_loads.py --write
 
@@ -47,7 +54,7 @@ build/model/qosc.osdi: model/qosc.va
 # MAIN JOB
 # Whole source at the typical corner, 75 and 300 MHz, nominal devices, with
 # the core from its layout
-typical: layout
+typical: merged
 	signoff sim signoff/qosc.toml quad --corner tt --samples 0
 
 # TESTS AND SIGN-OFF
@@ -56,7 +63,7 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: tables test layout model
+check: tables test merged model
 	mkdir -p build/signoff
 	git rev-parse --short HEAD > build/signoff/commit.txt
 	status=0; \
@@ -91,7 +98,7 @@ CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ss_cold_high_vdd,ff_hot_rc_high,ff_hot
 SKEWED := sf_hot,sf_cold,fs_hot,fs_cold
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
-crossings: layout
+crossings: merged
 	status=0; \
 	signoff sim review/crossings.toml tune --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/tune -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/ldo_loop -j $(CROSSINGS_JOBS) || status=1; \
@@ -101,13 +108,13 @@ crossings: layout
 # Supply pushing at each locked corner's 300 MHz point, split by the block
 # whose vdd pin takes the step, and the regulator's supply rejection from pnoise
 PUSHING_OUT ?= build/pushing
-pushing: layout
+pushing: merged
 	signoff sim review/pushing.toml pushing pnoise --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low_vdd --out $(PUSHING_OUT) -j 2
 
 # The whole source with pd and en low at vctrl 0 to 0.2 V, below the control
 # range, where the regulator may limit-cycle
 BELOW_RANGE_OUT ?= build/below_range
-below-range: layout
+below-range: merged
 	signoff sim review/below_range.toml below_range --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low_vdd --at vctrl=0,0.05,0.1,0.2 --out $(BELOW_RANGE_OUT) -j 2
 
 # RECORDS TOO LONG FOR CI
@@ -115,7 +122,7 @@ below-range: layout
 # record is written even when a sample misses its row, and the exit status is kept.
 MISMATCH_OUT ?= build/mismatch
 MISMATCH_JOBS ?= 3
-mismatch: layout
+mismatch: merged
 	status=0; \
 	signoff sim signoff/qosc.toml quad --corner tt --samples 100 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) > $(MISMATCH_OUT).log 2>&1 || status=$$?; \
 	$(PYTHON) -m qosc.records mismatch $(MISMATCH_OUT)/spec/values.csv --command "make mismatch" > $(MISMATCH_OUT).csv && \
@@ -126,7 +133,7 @@ mismatch: layout
 # holds the model's sweep of the whole control range.
 SWEEPS_OUT ?= build/sweeps
 SWEEPS_JOBS ?= 4
-sweeps: model
+sweeps: model merged
 	status=0; \
 	signoff sim signoff/qosc.toml model --out $(SWEEPS_OUT) -j $(SWEEPS_JOBS) > $(SWEEPS_OUT).log 2>&1 || status=$$?; \
 	$(PYTHON) -m qosc.records sweeps $(SWEEPS_OUT)/spec/model/*/ --command "make sweeps" > $(SWEEPS_OUT).csv && \

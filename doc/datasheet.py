@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = {"qosc": ROOT / "signoff/qosc.toml", "tio_core": ROOT / "signoff/tio_core.toml"}
 DRAWN = ["ldo", "bias", "lobuf", "macro"]     # configurations of the drawn leaves and the macro
-EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic$", re.MULTILINE)
+EXTRACTED = re.compile(r"^\* (\S+), extracted by (?:Magic|the project)$", re.MULTILINE)
 RANGES = {"0": "low", "1": "high"}
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_hot": "tab:red",

@@ -1,10 +1,10 @@
-* bias, extracted by Magic
+* bias, extracted by the project
 .subckt bias vdd vss iref vbn ildo ibuf pd en pdb enc
 .ends bias
-* ldo, extracted by Magic
+* ldo, extracted by the project
 .subckt ldo vdd vss vctrl vgm vsense vbn ildo pd pdb
 .ends ldo
-* lobuf, extracted by Magic
+* lobuf, extracted by the project
 .subckt lobuf vdd vss ibuf ip in qp qn lo_ip lo_in lo_qp lo_qn pd pdb
 .ends lobuf
 * tio_core, extracted by Magic

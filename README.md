@@ -17,9 +17,20 @@ coupledint-iq is a quadrature sinusoid source for SKY130 at 1.8 V. It feeds the 
 
 ## Layout
 
-![Drawn core](doc/layout.png)
+![Drawn macro](doc/macro.png)
 
-The drawn core `tio_core` is 176.5 um by 190.2 um (33,584 um2, the `tio_core.area_um2` of `signoff run signoff/tio_core.toml`). The capacitor array sits in the middle, with integrator I's transconductor on its left and integrator Q's, its mirror image, on its right. The four integrator nets run in a shielded met2 bus under the array, so each sees the same neighbours, and the switched bottom plates run in a second shielded bus above it, under the four bank switches and the range and enable inverters. The vgm decoupling lies below the bus. Each bank half is two fixed and sixteen switched 7 um units in columns of its own net, placed so that every net's fixed and switched parts have their centroid at the array's centre, inside a ring of dummy units. `layout/tio_core.py` draws it (`make layout`, into `build/gds/`), and `doc/layout.png` is drawn from that GDS by `doc/layout_png.py` (`make layout-png`).
+Every block is drawn, and the macro `qosc` is 323.5 um by 247.3 um (80,023 um2, the `qosc.area_um2` of `signoff run signoff/macro.toml`). The regulator stands right of the core with its bottom on the core's, so its met4 vgm pin meets the core's met4 arm from the vgm decoupling sheet, which feeds both transconductors alike. The divider senses vgm at the core's vgm pin on a met2 line of its own. The buffers hang under the core. The four integrator outputs leave the core's output bus on met1 taps that each run the whole height of the bus between vss shields, so every tap crosses the same tracks, and each sees 10.42 to 10.44 fF of strap. The bias block sits under the regulator, right of the buffers. Pins: vdd and vss on met4 right of the regulator, vctrl on met2 at the right edge, hi on met4 at the top, pd, en and iref on met3 and lo_ip, lo_in, lo_qp and lo_qn on met2 at the bottom edge.
+
+| Block | Script | Size | Matching |
+|---|---|---|---|
+| tio_core | `layout/tio_core.py` | 176.5 by 190.2 um | capacitor array in common centroid inside dummies, I and Q mirror images |
+| ldo | `layout/ldo.py` | 138.0 by 178.5 um | input pair as a common-centroid quad, folding sinks and cascode loads interdigitated, divider legs as interleaved units between dummies, pass device one array |
+| bias | `layout/bias.py` | 47.6 by 21.7 um | mirror in one row of 5 um fingers, every centroid at the centre, dummies at both ends |
+| lobuf | `layout/lobuf.py` | 152.0 by 45.1 um | four followers and four current sources each split in halves in common centroid (A B C D D C B A), lo and input routes of equal length |
+
+Each block has a configuration of its own with one row on the block alone (`signoff/ldo.toml`, `bias.toml`, `lobuf.toml`, `tio_core.toml`), and `signoff/macro.toml` runs quadrature at 300 MHz on the whole extracted macro. The straps between blocks enter the source's runs as capacitances on ip, in, qp, qn and vgm in `cells/qosc.spice`, which `make strap-loads` writes from the extracted macro. The regulator's pass-device straps and the drop from the pass device to the core (at most 2.24 mV at the kit's maximum resistances, against 5 mV) are computed in `doc/ldo_straps.md`.
+
+The core's capacitor array sits in the middle, with integrator I's transconductor on its left and integrator Q's, its mirror image, on its right. The four integrator nets run in a shielded met2 bus under the array, so each sees the same neighbours, and the switched bottom plates run in a second shielded bus above it, under the four bank switches and the range and enable inverters. The vgm decoupling lies below the bus. Each bank half is two fixed and sixteen switched 7 um units in columns of its own net, placed so that every net's fixed and switched parts have their centroid at the array's centre, inside a ring of dummy units. `make layout` draws every block and the macro into `build/gds/`, and `make layout-png` draws `doc/macro.png` and `doc/layout.png` (the core) from that GDS.
 
 ## Results
 
@@ -94,7 +105,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ```
 make typical     # the core's layout, then the whole source at typical: 75 and 300 MHz, frequency, phase error, amplitude
-make layout      # the core's GDS from layout/tio_core.py, into build/gds/
+make layout      # every block's and the macro's GDS from layout/, into build/gds/
+make strap-loads # the strap capacitances between blocks, from the extracted macro, into cells/qosc.spice
 make model       # model/qosc.va compiled by OpenVAF into build/model/
 make check       # sizing tables, pytest, the layout, the model, signoff run on every configuration in signoff/, the pending list
 make sweeps      # the model bench at every corner and range, recorded in doc/records/sweeps.csv
@@ -138,6 +150,6 @@ The times below are from `bash .ci/run` on a clean clone of commit 411e8c5 with 
 | `sizing/` | gm/ID and delay tables from kit sweeps (`make tables`) |
 | `signoff/` | sign-off configurations (`qosc.toml` for the whole source, `tio_core.toml` for the drawn core), the locked limits and the pending list |
 | `review/` | runs made once outside CI for the design review |
-| `layout/` | gdstk scripts of the drawn core: devices, transconductor and inverters, capacitor array, assembly |
+| `layout/` | gdstk scripts of every block and the macro: devices, resistors and MIMs, transconductor and inverters, capacitor array, core, regulator, bias, buffers, macro, and the strap loads |
 | `doc/` | the datasheet and its generator, the records of the long runs, design review table, notes on design failures and the layout picture |
 | `tests/` | pytest cases of the measurement code, and the planted faults in `tests/faults/` |
