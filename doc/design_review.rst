@@ -6,9 +6,9 @@ specification and the plan. They worked cases by hand from the kit's model
 files and ran no simulation. A second reading of the plan against the
 specification added case R1, and the reviews of the whole circuit and of
 the signed-off source added R2 to R13. The review of stage two added DR10
-to DR13, and the review of the quiet tuning supply R14 to R16. R9 (leaves
-not drawn), DR12 and DR13 wait for the parts they concern and are on the
-pending list. Each finding below is covered by a row of
+to DR13, and the review of the quiet tuning supply R14 to R16. Drawing every
+block closed R9 and DR13 and found R17 to R19. DR12 waits for the phase
+shifter and is on the pending list. Each finding below is covered by a row of
 ``signoff/qosc.toml`` or by a run made once outside CI, whose result is given
 with the command that made it. Figures are from the schematic at the corner
 named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
@@ -429,6 +429,85 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        the last 10 us. At vctrl 0 V it sits at 0.14 (ss_cold) to 5.1 mV
        (ff_hot), and at 0.05 V and above within 3.1 mV of twice vctrl. The
        loop rows after it are under R8.
+   * - R9
+     - Only the core was drawn. The regulator, bias and buffers were
+       schematic, so the macro could not be placed, and the regulator's
+       matching and the pass device's IR drop were unchecked.
+     - high
+     - ``layout/ldo.py``, ``bias.py`` and ``lobuf.py`` draw the leaves on
+       ``layout/devices.py`` and ``layout/passives.py``, and ``layout/qosc.py``
+       joins them with straps. The regulator's input pair is a
+       common-centroid quad, its sinks and cascode loads are interdigitated,
+       and the divider legs are interleaved units between dummies. The bias
+       mirror is one row of 5 um fingers with every centroid at its centre,
+       and the four followers and current sources are split in halves in
+       common centroid with lo and input routes of equal length. The pass
+       device is one array, and its straps and the macro's vgm strap drop
+       at most 2.24 mV from the drains to the core at the kit's maximum
+       resistances (``doc/ldo_straps.md``). The leaves are simulated from
+       Magic's extraction with each transistor's fingers merged
+       (``doc/failures/extracted_leaves_run_time.md``).
+     - ``signoff/ldo.toml`` (``ldo_phase_margin``), ``bias.toml``
+       (``mirror_current``), ``lobuf.toml`` (``follower_gain``) and
+       ``macro.toml`` (``macro_quadrature``), each with DRC in both decks,
+       LVS and extraction, and the fault ``divider_leg_open`` (a divider
+       leg left open, caught by LVS). ``make check`` on aa7bc03: phase
+       margin at least 69.1 deg at the lightest load (ff_hot, vctrl 0.25 V),
+       mirror error at most 4.29 % (ff_hot), follower gain at least 0.711
+       (ss_cold), and the whole extracted macro at 0.0196 deg at 300 MHz, tt.
+   * - DR13
+     - With every leaf drawn, the wire estimates between blocks (8 fF on each
+       core output, 20 fF on each lo output, 16 fF on vgm) would have left
+       the corner rows with no wiring between blocks.
+     - low
+     - ``make strap-loads`` extracts the macro and each block and writes the
+       difference on each net between blocks into ``cells/qosc.spice``: 10.42
+       to 10.44 fF on ip, in, qp and qn and 11.69 fF on vgm (f109ec1). The
+       20 fF from the lo pins to the mixer lie outside the macro, so they
+       moved into the mixer load as an estimate.
+     - Every row of ``signoff/qosc.toml`` at five corners on the extracted
+       blocks with the strap loads. ``make check`` on aa7bc03: amplitude at
+       least 170.21 mV (ff_hot_low_vdd, high range, vctrl 0.25 V), high
+       range top 429.29 MHz (ss_hot), phase error at most 0.80 deg over 20
+       samples and 0.022 deg on nominal devices (ff_hot, 300 MHz), and every
+       locked row met.
+   * - R17
+     - The series switch at the iref pin was an nfet gated by pdb. At
+       ss_cold its source sits one diode above vss, so it had 0.85 V of gate
+       drive against a threshold of 0.90 V, and the ideal 20 uA source of
+       every bench lifted the pin to 2.92 V on a 1.62 V supply. Held at vdd
+       less 0.2 V the pin took 13.0 uA.
+     - high
+     - A pfet_01v8 of the same size gated by pd, its n-well on vdd
+       (``doc/failures/bias_iref_switch_ss_cold.md``). The bias testbench
+       fails a run whose pin leaves the reference less than 0.3 V.
+     - Row ``mirror_current`` of ``signoff/bias.toml``. On b182392 the pin
+       sits at 0.86 to 1.15 V (ss_cold), at least 0.47 V under vdd.
+   * - R18
+     - The core's vgm risers (1 um of met3, four via2 and four via3 a side)
+       and its met4 arm (1 um) were under the kit's DC limits at 90 C for the
+       clamped core's current, about 3.4 mA a transconductor (9.16 mA in all
+       with en low at ff_hot, vctrl 0.675 V, against 5.88 mA running).
+     - medium
+     - Risers and arm 3 um wide, 14 via2 and 49 via3 a side, a margin of
+       about 2 (``doc/failures/core_vgm_riser_current.md``). No signoff check
+       judges currents, so the figures are hand computations from the kit's
+       technology LEF.
+     - ``signoff/tio_core.toml`` passed with the wider risers on f109ec1,
+       and ``doc/ldo_straps.md`` gives the path from the pass device.
+   * - R19
+     - The first gain row of the buffers asked 0.78 at the source's 300 MHz
+       drive. At 1.62 V and ss the current sources leave saturation over that
+       swing, and the schematic itself gave 0.714 (ss_cold).
+     - low
+     - The row asks the amplitude margin of the locked row (150 of 170 mV)
+       applied to the schematic's least gain at the same drive, at least
+       0.63, so the drawing may cost the followers no more than that margin
+       (``doc/failures/lobuf_gain_ss_headroom.md``). The circuit is
+       unchanged. The amplitude row itself binds at vctrl 0.25 V, where the
+       followers give 0.88.
+     - Row ``follower_gain`` of ``signoff/lobuf.toml``: the extracted
+       buffers lose at most 0.5 % of the schematic's gain (tt).
 
 Crossings
 ---------
