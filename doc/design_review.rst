@@ -451,9 +451,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        (``mirror_current``), ``lobuf.toml`` (``follower_gain``) and
        ``macro.toml`` (``macro_quadrature``), each with DRC in both decks,
        LVS and extraction, and the fault ``divider_leg_open`` (a divider
-       leg left open, caught by LVS). ``make check`` on aa7bc03: phase
+       leg left open, caught by LVS). ``make check`` on 32f4d41: phase
        margin at least 69.1 deg at the lightest load (ff_hot, vctrl 0.25 V),
-       mirror error at most 4.29 % (ff_hot), follower gain at least 0.711
+       mirror error at most 4.29 % (ff_hot), follower gain at least 0.709
        (ss_cold), and the whole extracted macro at 0.0196 deg at 300 MHz, tt.
    * - DR13
      - With every leaf drawn, the wire estimates between blocks (8 fF on each
@@ -466,7 +466,7 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        20 fF from the lo pins to the mixer lie outside the macro, so they
        moved into the mixer load as an estimate.
      - Every row of ``signoff/qosc.toml`` at five corners on the extracted
-       blocks with the strap loads. ``make check`` on aa7bc03: amplitude at
+       blocks with the strap loads. ``make check`` on 32f4d41: amplitude at
        least 170.21 mV (ff_hot_low_vdd, high range, vctrl 0.25 V), high
        range top 429.29 MHz (ss_hot), phase error at most 0.80 deg over 20
        samples and 0.022 deg on nominal devices (ff_hot, 300 MHz), and every
