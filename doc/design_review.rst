@@ -507,7 +507,7 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        unchanged. The amplitude row itself binds at vctrl 0.25 V, where the
        followers give 0.88.
      - Row ``follower_gain`` of ``signoff/lobuf.toml``: the extracted
-       buffers lose at most 0.5 % of the schematic's gain (tt).
+       buffers lose at most 0.5 % of the schematic's gain (tt, ``signoff run signoff/lobuf.toml`` on 855b31d).
 
 Crossings
 ---------
