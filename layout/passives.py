@@ -4,7 +4,7 @@ import math
 
 import gdstk
 
-from devices import LAYERS, MCON, MCON_PITCH, rect, snap
+from devices import MCON, MCON_PITCH, rect, snap
 
 # RES_HIGH_PO
 # The body is poly under the poly-resistor marker (66/13). Each head is poly

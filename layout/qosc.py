@@ -96,6 +96,7 @@ TOP_MARGIN = 3.0        # core top to the straps above it
 
 # Core metal that the straps meet, in the core's own coordinates
 CORE_VGM_ARM = (72.9, -79.44, 88.17, -76.44)       # met4, from the decoupling sheet
+ARM_OVERLAP = 3.87                                  # the vgm strap's reach over the arm's end
 CORE_VGM_STUB = (84.27, -36.255, 88.27, -35.455)   # met2, the labelled vgm pin
 CORE_VDD_RAIL = (-62.1, 76.585, 62.1, 77.185)      # met3
 CORE_VSS_PLATE = (-73.54, -95.68, 73.54, -58.2)    # met3, the decoupling's bottom plate
@@ -147,14 +148,11 @@ def draw(name="qosc"):
     core = tio_core.draw()
     core_pins = {net: [entry] for net, entry in ports(core).items()}
     top.add(gdstk.Reference(core))
-    (core_left, core_bottom), (core_right, core_top) = core.bounding_box()
+    (_, core_bottom), (core_right, core_top) = core.bounding_box()
 
     ldo_cell, ldo_pins = ldo.draw()
     regulator = place(top, ldo_cell, ldo_pins, snap(core_right + CORE_TO_LDO), snap(core_bottom))
-    ldo_box = ldo_cell.bounding_box()
-    ldo_left = core_right + CORE_TO_LDO
-    ldo_right = ldo_left + ldo_box[1][0]
-    ldo_top = core_bottom + ldo_box[1][1]
+    ldo_right = core_right + CORE_TO_LDO + ldo_cell.bounding_box()[1][0]
 
     buffer_cell, buffer_pins = lobuf.draw()
     buffer_box = buffer_cell.bounding_box()
@@ -183,7 +181,7 @@ def draw(name="qosc"):
     # Force through the core's met4 arm into its decoupling sheet, which feeds
     # both transconductors alike. Sense on its own met2 line at the vgm pin.
     pin = first(regulator, "vgm")
-    rect(top, "met4", (CORE_VGM_ARM[2] - 3.87, pin[1], pin[2], pin[3]))
+    rect(top, "met4", (CORE_VGM_ARM[2] - ARM_OVERLAP, pin[1], pin[2], pin[3]))
     pin = first(regulator, "vsense")
     sense_x = core_right + 0.58
     row(top, centre_y(pin), sense_x, pin[2] - WIRE / 2)
