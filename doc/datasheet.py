@@ -803,7 +803,7 @@ def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pi
         "Min and max are taken over the five corners, or over the mismatch samples where the row has them. The "
         "typical column holds the tt values. The worst point is the one closest to the limit or furthest past it. "
         "A row without a value is printed as not measured, and a row past its limit as unmet. Stretch rows gate "
-        "nothing. The source says which netlist the core was, as found in the cells file of each run folder.",
+        "nothing. The source says which netlist each block was, as found in the cells file of each run folder.",
         "",
         markdown_table(TABLE_COLUMNS,
                        tables["specification"]),

@@ -470,7 +470,10 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        least 170.21 mV (ff_hot_low_vdd, high range, vctrl 0.25 V), high
        range top 429.29 MHz (ss_hot), phase error at most 0.80 deg over 20
        samples and 0.022 deg on nominal devices (ff_hot, 300 MHz), and every
-       locked row met.
+       locked row met. ldo_loop at the ten crossings and skewed corners
+       (``signoff sim review/crossings.toml ldo_loop`` on 614a78a) gave at
+       least 67.3 deg (ss_hot_rc_low) and 11.08 dB (fs_cold), both at vctrl
+       0.25 V. The crossings tables below are from the schematic leaves.
    * - R17
      - The series switch at the iref pin was an nfet gated by pdb. At
        ss_cold its source sits one diode above vss, so it had 0.85 V of gate

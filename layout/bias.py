@@ -1,13 +1,11 @@
 """Draws the bias block: the NMOS mirror array, its poly filter and the power-down logic."""
 
-import argparse
 import math
-import os
 
 import gdstk
 
 from devices import (COLUMN_M1, ENDCAP, GATE_TO_LICON, LICON, MCON, NPC_OVER_LICON, PAD, PC_TO_DIFF, contact_column,
-                     label, mos, rect, snap, tap_row, via_stack)
+                     label, mos, rect, snap, tap_row, via_stack, write_gds)
 from gm_pair import place
 from passives import resistor
 
@@ -380,16 +378,7 @@ def draw(name="bias"):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/bias.gds")
-    args = parser.parse_args()
-    cell, pins = draw()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"bias: {x1 - x0:.2f} um by {y1 - y0:.2f} um, written to {args.out}")
+    _, pins = write_gds(draw, "bias")
     for net, entries in sorted(pins.items()):
         for layer, box in entries if isinstance(entries, list) else [entries]:
             print(f"  {net:5s} {layer} " + " ".join(f"{value:.3f}" for value in box))

@@ -1,6 +1,8 @@
 """Transistors, taps and via stacks for the SKY130 core, drawn with gdstk."""
 
+import argparse
 import math
+import os
 
 import gdstk
 
@@ -214,3 +216,20 @@ def tap_row(name, kind, length, height=TAP):
         grow = max(NWELL_OVER_DIFF, (NWELL_WIDTH - height) / 2)
         rect(cell, "nwell", (-grow, -grow, length + grow, height + grow))
     return cell, {"rail": ("met1", rail), "tap": ("tap", tap)}
+
+
+def write_gds(draw, name):
+    """Command line of a layout script: draw the cell and write it with every cell under it to --out;
+    returns the cell and what draw returned beside it."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default=f"build/gds/{name}.gds")
+    args = parser.parse_args()
+    drawn = draw()
+    cell, rest = (drawn[0], drawn[1:]) if isinstance(drawn, tuple) else (drawn, ())
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    library.write_gds(args.out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{name}: {x1 - x0:.1f} um by {y1 - y0:.1f} um, written to {args.out}")
+    return (cell, *rest)

@@ -1,11 +1,9 @@
 """Draws the regulator: folded-cascode amplifier, pass device, Miller capacitor and divider."""
 
-import argparse
-import os
 
 import gdstk
 
-from devices import label, mos, rect, snap, tap_row, via_stack
+from devices import label, mos, rect, snap, tap_row, via_stack, write_gds
 from gm_pair import place
 from passives import mim, resistor
 
@@ -537,16 +535,7 @@ def pass_device(top, x, y):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/ldo.gds")
-    args = parser.parse_args()
-    cell, pins = draw()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"ldo: {x1 - x0:.1f} um by {y1 - y0:.1f} um, written to {args.out}")
+    write_gds(draw, "ldo")
 
 
 if __name__ == "__main__":

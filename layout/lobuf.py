@@ -1,11 +1,9 @@
 """Draws the four PMOS source followers with their current sources and power-down switches."""
 
-import argparse
-import os
 
 import gdstk
 
-from devices import label, mos, rect, snap, tap_row, via_stack
+from devices import label, mos, rect, snap, tap_row, via_stack, write_gds
 
 NETS = ["ip", "in", "qp", "qn"]
 ORDER = [0, 1, 2, 3, 3, 2, 1, 0]   # common centroid, one half of a net in each slot
@@ -330,16 +328,7 @@ def draw(name="lobuf"):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/lobuf.gds")
-    args = parser.parse_args()
-    cell, pins = draw()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"lobuf: {x1 - x0:.2f} um by {y1 - y0:.2f} um, written to {args.out}")
+    write_gds(draw, "lobuf")
     for net, length in ROUTES.items():
         print(f"  route {net}: {length:.3f} um")
 

@@ -1,7 +1,5 @@
 """Draws the quadrature source: the core, regulator, bias and buffers joined by straps."""
 
-import argparse
-import os
 
 import gdstk
 
@@ -9,7 +7,7 @@ import bias
 import ldo
 import lobuf
 import tio_core
-from devices import label, rect, snap, via_stack
+from devices import label, rect, snap, via_stack, write_gds
 
 # BUS TAPS
 # The integrator outputs leave the core's output bus on met1, which the core
@@ -290,16 +288,7 @@ def draw(name="qosc"):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/qosc.gds")
-    args = parser.parse_args()
-    cell = draw()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"qosc: {x1 - x0:.1f} um by {y1 - y0:.1f} um, written to {args.out}")
+    write_gds(draw, "qosc")
 
 
 if __name__ == "__main__":

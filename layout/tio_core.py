@@ -1,14 +1,12 @@
 """Draws the two-integrator core: transconductors, capacitor array, inverters and vgm decoupling."""
 
-import argparse
 import math
-import os
 
 import gdstk
 
 import cap_array
 import gm_pair
-from devices import label, rect, snap, via_stack
+from devices import label, rect, snap, via_stack, write_gds
 
 # PLACEMENT
 # The array's unit grid is centred on the origin. Integrator I sits on its
@@ -189,16 +187,7 @@ def draw(name="tio_core"):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/gds/tio_core.gds")
-    args = parser.parse_args()
-    cell = draw()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"tio_core: {x1 - x0:.1f} um by {y1 - y0:.1f} um, written to {args.out}")
+    write_gds(draw, "tio_core")
 
 
 if __name__ == "__main__":
