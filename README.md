@@ -122,7 +122,7 @@ make pushing     # supply pushing at every corner's 300 MHz point, split by bloc
 make below-range # the whole source with pd and en low at vctrl 0 to 0.2 V, every corner (review run)
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from either configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from any configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
 The times below are from `bash .ci/run` on a clean clone of commit 411e8c5 with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone runs on 96eb4ce (before the benches were shortened) and 401f0bb (before the power-down mode). On 411e8c5 pytest passed 115 tests, both configurations ended SIGNOFF PASS (qosc 25 of 25 rows and 3 of 3 faults), and every figure in `spec/values.csv` of both configurations equalled that of `make check` on ebce6c2, the run the datasheet was made from. The power-down testbench adds 406 CPU-seconds in five runs.
 
@@ -150,12 +150,12 @@ The times below are from `bash .ci/run` on a clean clone of commit 411e8c5 with 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gm_nauta, cap_bank, tio_core, ldo, bias, lobuf and the top qosc |
-| `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise, pdown, core and the mixer load |
+| `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise, pdown and core of the source, ldo_light, bias_mirror and lobuf_gain of the drawn leaves, and the mixer load |
 | `qosc/` | waveform measurement run after each transient bench, the model bench, and the writer of the records |
 | `model/` | the Verilog-A model of the source (`qosc.va`) and its table reader |
 | `sizing/` | gm/ID and delay tables from kit sweeps (`make tables`) |
-| `signoff/` | sign-off configurations (`qosc.toml` for the whole source, `tio_core.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (`qosc.toml` for the whole source, `tio_core.toml`, `ldo.toml`, `bias.toml` and `lobuf.toml` for each drawn block alone, `macro.toml` for the drawn macro), the locked limits, the corners of the drawn blocks and the pending list |
 | `review/` | runs made once outside CI for the design review |
 | `layout/` | gdstk scripts of every block and the macro: devices, resistors and MIMs, transconductor and inverters, capacitor array, core, regulator, bias, buffers, macro, and the strap loads |
-| `doc/` | the datasheet and its generator, the records of the long runs, design review table, notes on design failures and the layout picture |
-| `tests/` | pytest cases of the measurement code, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet and its generator, the records of the long runs, design review table, notes on design failures, the strap note and the layout pictures |
+| `tests/` | pytest cases of the measurement code and the datasheet, and the planted faults in `tests/faults/` |
