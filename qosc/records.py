@@ -1,12 +1,14 @@
 import argparse
 import csv
 import datetime
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 RANGES = {"0": "low", "1": "high"}
-EXTRACTED = "tio_core, extracted by Magic"
+EXTRACTED = re.compile(r"^\* (\S+), extracted by (?:Magic|the project)$", re.MULTILINE)
+BLOCKS = {"tio_core", "ldo", "bias", "lobuf"}
 
 
 def commit():
@@ -18,12 +20,15 @@ def commit():
 
 
 def core_source(run_folder):
-    # signoff's values.csv names every models row schematic, so the core's
+    # signoff's values.csv names every models row schematic, so each block's
     # netlist is read from the run's own cells file.
     cells = Path(run_folder) / "cells.spice"
     if not cells.is_file():
         raise SystemExit(f"records: {cells} is missing")
-    return "extracted core" if EXTRACTED in cells.read_text() else "schematic"
+    drawn = set(EXTRACTED.findall(cells.read_text()))
+    if drawn >= BLOCKS:
+        return "extracted layout"
+    return f"extracted {', '.join(sorted(drawn))}" if drawn else "schematic"
 
 
 def header(out, command, run):

@@ -38,7 +38,7 @@ The core's capacitor array sits in the middle, with integrator I's transconducto
 
 The transistor figures are from the whole circuit, loaded by the passive-mixer gates and measured by `qosc/measure.py`. Every block is simulated from its layout as Magic extracts it (capacitance only). The regulator, bias and buffers take that extraction with each transistor's parallel fingers merged into one instance (`make merged`), and the core stays finger by finger as it was signed off. The straps between blocks enter as the capacitances extracted from the macro. The model figures are from `model/qosc.va`, whose parameters the model bench fits at each corner from DC sweeps of the extracted core and of the regulator.
 
-The corner figures come from `make check` on commit 32f4d41 (every configuration but qosc's faults SIGNOFF PASS, because two fault entries still lacked their build step, added in a4e3e4e), and the clean-clone `.ci/run` on 614a78a gave the same figures with every configuration SIGNOFF PASS. signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds every block as extracted (headers "tio_core, extracted by Magic" and "ldo, extracted by the project"), so the source column says which netlist each block was. The mismatch figures come from `make mismatch` on 02e6055, 100 samples in each range, and the tuning sweep from `make sweeps` on 9f2f402, both with the circuits of 32f4d41.
+The corner figures come from `make check` on commit 32f4d41 (every configuration but qosc's faults SIGNOFF PASS, because two fault entries still lacked their build step, added in a4e3e4e), and the clean-clone `.ci/run` on b159e50, from which the datasheet was made, gave the same figures with every configuration SIGNOFF PASS. signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds every block as extracted (headers "tio_core, extracted by Magic" and "ldo, extracted by the project"), so the source column says which netlist each block was. The mismatch figures come from `make mismatch` on 02e6055, 100 samples in each range, and the tuning sweep from `make sweeps` on 9f2f402, both with the circuits of 32f4d41. The source column of both records reads "extracted core", because `qosc/records.py` named only the core until after they were written, although the cells file of every run in them holds every block as extracted.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -124,26 +124,34 @@ make below-range # the whole source with pd and en low at vctrl 0 to 0.2 V, ever
 
 `bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from any configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
-The times below are from `bash .ci/run` on a clean clone of commit 411e8c5 with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone runs on 96eb4ce (before the benches were shortened) and 401f0bb (before the power-down mode). On 411e8c5 pytest passed 115 tests, both configurations ended SIGNOFF PASS (qosc 25 of 25 rows and 3 of 3 faults), and every figure in `spec/values.csv` of both configurations equalled that of `make check` on ebce6c2, the run the datasheet was made from. The power-down testbench adds 406 CPU-seconds in five runs.
+The times below are from `bash .ci/run` on a clean clone of commit b159e50 with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone runs on 401f0bb (before the power-down mode) and 411e8c5 (before the blocks were drawn). On b159e50 pytest passed 115 tests, every configuration ended SIGNOFF PASS (qosc 25 of 25 rows and 3 of 3 faults), and every figure in `spec/values.csv` of every configuration equalled that of `make check` on 32f4d41, the run whose figures the README and the design review quote. The datasheet is made from the clean-clone run itself. With the leaves extracted finger by finger the qosc configuration took 1724 s (`doc/failures/extracted_leaves_run_time.md`), and merging their fingers brought it back to 691 s.
 
-| Part | 96eb4ce | 401f0bb | 411e8c5 |
+| Part | 401f0bb | 411e8c5 | b159e50 |
 |---|---|---|---|
-| `signoff run signoff/qosc.toml`, spec | 866 s | 324 s | 424 s |
-| `signoff run signoff/qosc.toml`, faults | 405 s | 212 s | 217 s |
-| `signoff run signoff/tio_core.toml` | 129 s | 22 s | 25 s |
-| whole `.ci/run`, main job included | 1439 s | 610 s | 737 s |
+| `signoff run signoff/qosc.toml`, spec | 324 s | 424 s | 455 s |
+| `signoff run signoff/qosc.toml`, faults | 212 s | 217 s | 236 s |
+| `signoff run signoff/tio_core.toml` | 22 s | 25 s | 23 s |
+| `signoff run signoff/ldo.toml` | no configuration | no configuration | 9 s |
+| `signoff run signoff/bias.toml` | no configuration | no configuration | 4 s |
+| `signoff run signoff/lobuf.toml` | no configuration | no configuration | 10 s |
+| `signoff run signoff/macro.toml` | no configuration | no configuration | 84 s |
+| whole `.ci/run`, main job included | 610 s | 737 s | 915 s |
 
-| Bench | Runs | CPU-seconds on 96eb4ce | on 401f0bb | on 411e8c5 |
+| Bench | Runs | CPU-seconds on 401f0bb | on 411e8c5 | on b159e50 |
 |---|---|---|---|---|
-| quad | 50 | 3317 | 862 | 891 |
-| tune | 20 | 1540 | 530 | 556 |
-| model | 10 | not recorded | 603 | 675 |
-| pnoise | 5 | not recorded | 366 | 467 |
-| pdown | 5 | no bench | no bench | 406 |
-| ldo_loop | 10 | not recorded | 19 | 22 |
-| tune, faults divider_gain and bank_polarity | 5 each | not recorded | 114 and 117 | 109 and 111 |
-| model, fault divider_gain_model | 5 | not recorded | 364 | 372 |
-| core (`tio_core.toml`) | 10 | not recorded | 101 | 112 |
+| quad | 50 | 862 | 891 | 1071 |
+| tune | 20 | 530 | 556 | 565 |
+| model | 10 | 603 | 675 | 738 |
+| pnoise | 5 | 366 | 467 | 406 |
+| pdown | 5 | no bench | 406 | 433 |
+| ldo_loop | 10 | 19 | 22 | 23 |
+| tune, faults divider_gain and bank_polarity | 5 each | 114 and 117 | 109 and 111 | 129 and 135 |
+| model, fault divider_gain_model | 5 | 364 | 372 | 374 |
+| core (`tio_core.toml`) | 10 | 101 | 112 | 95 |
+| ldo_light (`ldo.toml`) | 10 | no bench | no bench | 17 |
+| bias_mirror (`bias.toml`) | 5 | no bench | no bench | 2 |
+| lobuf_gain (`lobuf.toml`) | 5 | no bench | no bench | 33 |
+| quad on the macro (`macro.toml`) | 1 | no bench | no bench | 79 |
 
 ## Layout of the repository
 
