@@ -274,7 +274,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        printed by ``make check`` and recorded in the README. ``bash .ci/run``
        on a clean clone of 401f0bb took 610 s with the main job (quad 862 s
        in 50 runs, tune 530 s, model 603 s, pnoise 366 s, qosc faults 212 s
-       of wall time). With the power-down testbench, 411e8c5 took 737 s.
+       of wall time). With the power-down testbench, 411e8c5 took 737 s,
+       and with every block drawn and the leaves' fingers merged, b159e50
+       took 915 s (qosc 691 s, macro 84 s).
    * - R11
      - tune at fs, 1.62 V, 85 C, passives low (``fs_hot``), vctrl 0.25 V
        (vgm 0.494 V): the oscillation dies out after enable in both ranges.
