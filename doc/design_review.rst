@@ -342,7 +342,12 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        unchanged crossing. Ripple near 1 MHz therefore reaches the frequency
        through vgm at 57 to 68 MHz/V, which a chip's supply filtering must
        cover. pnoise prints ``pushing_mhz_v`` and ``pushing_vgm_mhz_v`` at
-       every corner in CI.
+       every corner in CI. ``make pushing`` on 488545c, every block
+       extracted: total 6.94, 9.99, 13.07, 0.46 and 9.35 MHz/V, followers
+       7.75, 10.10, 12.93, 1.48 and 9.90 MHz/V, core -1.21 to -0.03, bias
+       0.12 and 0.20 MHz/V at ff_hot and ff_hot_low_vdd (0 there on 473201b)
+       and 0 elsewhere, and the shares add up within 0.6 % except at ff_hot, where they nearly cancel
+       (25 % of 0.46 MHz/V). Supply rejection 20.6 to 22.3 dB.
    * - R8
      - No way to turn the source off. With en low at tt (hi 1, vctrl 0.46 V)
        it drew 4.27 mA on 05be41d, more than running, because the clamp
@@ -430,7 +435,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        at vctrl 0, 0.05, 0.1 and 0.2 V, within 0.001 mV peak to peak over
        the last 10 us. At vctrl 0 V it sits at 0.14 (ss_cold) to 5.1 mV
        (ff_hot), and at 0.05 V and above within 3.1 mV of twice vctrl. The
-       loop rows after it are under R8.
+       loop rows after it are under R8. ``make below-range`` on 488545c,
+       every block extracted, gave the same: 0.14 to 5.16 mV at vctrl 0 V,
+       within 3.06 mV from 0.05 V, at most 0.00002 mV peak to peak.
    * - R9
      - Only the core was drawn. The regulator, bias and buffers were
        schematic, so the macro could not be placed, and the regulator's
@@ -531,10 +538,13 @@ skewed corners below. The figures below are from
 
    make crossings CROSSINGS_JOBS=6
 
-on ae3fe3e (with the power-down devices, the pass device at L = 0.18 um and
-the minimum-load sink), with the core simulated from its extracted layout and
-the regulator, bias and buffers from their schematics. The target exits with
-an error, because tune finds no oscillation at fs_hot, vctrl 0.25 V (R11).
+on 488545c, with every block simulated from its extracted layout (the
+regulator, bias and buffers with their fingers merged) and the strap loads of
+the macro. The target exits with an error, because tune finds no oscillation
+at fs_hot, vctrl 0.25 V (R11). With the regulator, bias and buffers on their
+schematics (ae3fe3e) the high-range tops were about 2.5 % higher, the
+low-range tops about 1 % higher, the phase margins 3.4 to 5.3 deg higher and
+the gain margins 0.3 to 1.1 dB higher.
 
 .. list-table::
    :header-rows: 1
@@ -549,51 +559,51 @@ an error, because tune finds no oscillation at fs_hot, vctrl 0.25 V (R11).
      - ibuf (V)
    * - ss_cold_rc_low
      - ss, 1.62 V, -40 C, low
-     - 534.6 / 0.131
-     - 184.1 / 0.043
-     - 2.90
-     - 325.4
-     - 78.6 / 14.0
-     - 0.605
+     - 521.0 / 0.127
+     - 182.5 / 0.042
+     - 2.85
+     - 324.9
+     - 73.9 / 13.0
+     - 0.603
    * - ss_hot_rc_low
      - ss, 1.62 V, 85 C, low
-     - 477.1 / 7.14
-     - 170.4 / 2.41
-     - 2.80
+     - 465.4 / 6.95
+     - 168.9 / 2.39
+     - 2.76
      - 301.3
-     - 71.5 / 15.0
+     - 67.3 / 13.9
      - 0.728
    * - ss_cold_high_vdd
      - ss, 1.98 V, -40 C, high
-     - 495.0 / 0.121
-     - 146.4 / 0.034
-     - 3.38
+     - 483.3 / 0.118
+     - 145.4 / 0.034
+     - 3.32
      - 337.0
-     - 85.8 / 11.95
+     - 80.5 / 11.22
      - 0.959
    * - ff_hot_rc_high
      - ff, 1.98 V, 85 C, high
-     - 582.6 / 26.88
-     - 180.5 / 7.79
-     - 3.23
+     - 568.6 / 26.26
+     - 179.3 / 7.74
+     - 3.17
      - 174.2
-     - 83.5 / 14.6
+     - 80.0 / 14.3
      - 1.226
    * - ff_hot_low_vdd_rc_high
      - ff, 1.62 V, 85 C, high
-     - 576.1 / 26.85
-     - 179.9 / 7.78
-     - 3.20
+     - 562.8 / 26.22
+     - 178.7 / 7.72
+     - 3.15
      - 169.9
-     - 83.6 / 15.0
+     - 80.2 / 14.5
      - 0.870
    * - ff_cold_low_vdd
      - ff, 1.62 V, -40 C, low
-     - 744.2 / 2.22
-     - 260.9 / 0.717
-     - 2.85
+     - 725.2 / 2.16
+     - 258.6 / 0.711
+     - 2.80
      - 255.5
-     - 78.0 / 13.7
+     - 73.4 / 12.9
      - 0.746
 
 Tops are at vctrl 0.675 V and bottoms at 0.25 V. Margins are the worse of en
@@ -602,10 +612,10 @@ operating point (printed by ldo_loop). Every block works at every crossing
 and every row of tune and ldo_loop is met there, so nothing was mended. The
 least amplitude is at the bottom of the range at fast, hot and 1.62 V, as at
 ff_hot_low_vdd, the least phase margin at ss_hot_rc_low, vctrl 0.25 V, and
-the least gain margin at ss_cold_high_vdd, vctrl 0.675 V.
-The highest power is 14.4 mW (ff_hot_rc_high, top of the high range), which
-no row limits away from tt. The low range reaches its highest top, 260.9 MHz,
-at ff_cold_low_vdd, where ``review/switch_ron.py ff_cold_low_vdd`` gives an
+the least gain margin at ss_cold_high_vdd, vctrl 0.25 V (11.84 dB at
+0.675 V). The highest power is 14.4 mW (ff_hot_rc_high, top of the high
+range), which no row limits away from tt. The low range reaches its highest
+top, 258.6 MHz, at ff_cold_low_vdd, where ``review/switch_ron.py ff_cold_low_vdd`` gives an
 R_on of 4.8 ohm, so R_on omega C is 0.011 against 1.42 pF.
 
 The extracted core is much slower in the high range than the schematic. The
@@ -629,7 +639,7 @@ high (``sf_hot``, ``sf_cold``, ``fs_hot``, ``fs_cold`` in
 ``review/crossings.toml``). Both keep the typical oxide, so
 ``benches/start_points.spice`` reads them as tt and every bench starts from
 the typical point. The figures are from the same ``make crossings`` run on
-ae3fe3e, with the core from its extracted layout.
+488545c, with every block from its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -644,52 +654,53 @@ ae3fe3e, with the core from its extracted layout.
      - ibuf (V)
    * - sf_hot
      - sf, 1.62 V, 85 C, low
-     - 522.7 / 14.25
-     - 183.7 / 4.73
-     - 2.85
+     - 509.6 / 13.88
+     - 182.1 / 4.69
+     - 2.80
      - 393.7
-     - 72.3 / 15.5
+     - 68.3 / 14.4
      - 0.688
    * - sf_cold
      - sf, 1.62 V, -40 C, high
-     - 521.1 / 0.264
-     - 152.8 / 0.073
-     - 3.41
+     - 508.8 / 0.257
+     - 151.7 / 0.072
+     - 3.35
      - 368.2
-     - 87.3 / 13.1
+     - 82.7 / 12.2
      - 0.560
    * - fs_hot
      - fs, 1.62 V, 85 C, low
-     - 557.1 / none
-     - 204.3 / none
-     - 2.73
-     - none at vctrl 0.25 V, 764.7 at 0.675 V
-     - 76.7 / 17.6
+     - 543.4 / none
+     - 202.5 / none
+     - 2.68
+     - none at vctrl 0.25 V, 758.6 at 0.675 V
+     - 73.7 / 16.6
      - 0.907
    * - fs_cold
      - fs, 1.62 V, -40 C, high
-     - 619.7 / 0.603
-     - 190.8 / 0.171
-     - 3.25
+     - 605.5 / 0.589
+     - 189.5 / 0.170
+     - 3.20
      - 129.3
-     - 85.5 / 12.0
-     - 0.786
+     - 80.3 / 11.08
+     - 0.785
 
 The oscillation dies out at fs_hot, vctrl 0.25 V in both ranges, and fs_cold
 runs there under the 150 mV of the amplitude row (R11,
 ``doc/failures/skew_fs_bottom.md``). Every other figure of tune and ldo_loop
 is met. Both ranges give at least 150 mV at every skewed corner from vctrl
 0.3 V (``signoff sim review/crossings.toml tune --corner
-sf_hot,sf_cold,fs_hot,fs_cold --at hi=0,1 --at vctrl=0.3`` on ae3fe3e:
-156.9 and 155.8 mV at fs_hot, 277.3 and 277.6 mV at fs_cold, at least
-456.8 mV at sf), where the bottoms are at most 16.0 MHz (low range) and
-46.5 MHz (high range, both at fs_hot), so the bands are covered between 0.3
-and 0.675 V. Before the power-down devices, the pass device change and the
+sf_hot,sf_cold,fs_hot,fs_cold --at hi=0,1 --at vctrl=0.3`` on 488545c:
+156.9 and 156.0 mV at fs_hot, 277.1 and 277.4 mV at fs_cold, at least
+456.8 mV at sf), where the bottoms are at most 15.8 MHz (low range) and
+45.3 MHz (high range, both at fs_hot), so the bands are covered between 0.3
+and 0.675 V. On ae3fe3e, with the leaves on their schematics, the same
+points gave 156.9 and 155.8 mV at fs_hot. Before the power-down devices, the pass device change and the
 sink (9413b6c and a57c013), the same points gave 157.5 and 156.5 mV at
 fs_hot and fs_cold ran at 129.6 and 130.5 mV at vctrl 0.25 V, against 129.3
-and 130.2 mV now, so the changes moved the amplitude there by less than
-1 mV. The highest power is 11.0 mW (fs_cold, top of the high range). sf_cold
-leaves the bias mirror's drain at 0.560 V, lower than the 0.605 V of
+and 130.2 mV on ae3fe3e, so the changes moved the amplitude there by less
+than 1 mV. The highest power is 11.0 mW (fs_cold, top of the high range).
+sf_cold leaves the bias mirror's drain at 0.560 V, lower than the 0.603 V of
 ss_cold_rc_low.
 
 pnoise at the skewed corners is the last part of the same run. Its first run
@@ -708,33 +719,33 @@ from the typical start point.
      - vgm noise (nV/sqrt(Hz))
      - Pushing, total / through vgm (MHz/V)
    * - sf_hot
-     - 289.3
-     - 297.8, 0.5124
-     - -105.4 / -98.55 / -97.74
-     - 704.6
-     - 20.17
-     - 14.33 / 0.26
+     - 282.0
+     - 296.1, 0.5166
+     - -105.3 / -98.71 / -97.85
+     - 687.4
+     - 20.35
+     - 13.99 / 0.27
    * - sf_cold
-     - 210.9
-     - 318.2, 0.5650
-     - -110.2 / -97.99 / -97.74
-     - 935.2
-     - 16.17
-     - 11.28 / 0.94
+     - 205.8
+     - 318.0, 0.5691
+     - -109.9 / -98.11 / -97.83
+     - 914.4
+     - 16.36
+     - 11.17 / 0.94
    * - fs_hot
-     - 318.5
-     - 303.9, 0.4963
-     - -103.9 / -98.21 / -97.18
-     - 731.4
-     - 20.20
-     - 12.33 / 0.28
+     - 311.0
+     - 302.4, 0.5003
+     - -104.5 / -98.38 / -97.43
+     - 713.1
+     - 20.38
+     - 12.27 / 0.28
    * - fs_cold
-     - 302.4
-     - 302.4, 0.5063
-     - -108.8 / -98.08 / -97.73
-     - 943.6
-     - 15.75
-     - 11.41 / 0.38
+     - 295.5
+     - 295.5, 0.5063
+     - -109.8 / -98.22 / -97.93
+     - 922.3
+     - 15.90
+     - 12.04 / 0.22
 
 Every corner meets ``vgm_noise`` and ``phase_noise_corners``. The step uses
 6 per volt of vctrl in ln f, so at sf_cold, where the slope is about 7, it

@@ -72,7 +72,7 @@ The corner figures come from `make check` on commit 32f4d41 (every configuration
 
 The phase-noise estimate has two terms. The core term, from the noise currents of the four integrator outputs, is -104.5 (ff_hot) to -115.9 dBc/Hz (ss_cold). The tuning term, from the noise at vgm times the tuning gain (596 to 844 MHz/V on vgm), is -98.0 to -99.7 dBc/Hz and sets the total. Flicker noise of the core upconverted by the running oscillator is in neither. A DAC on vctrl adds no more than the source's own noise while it stays under 8.2 nV/sqrt(Hz) at 1 MHz (the least over the corners, ss_cold). The regulator rejects supply noise at 1 MHz by 20.6 to 22.3 dB only, so supply ripple near 1 MHz reaches the frequency through vgm at about 60 MHz/V. Static supply pushing at 300 MHz is 0.46 (ff_hot, stepping down from 1.98 V) to 13.1 MHz/V (ss_hot), of which 0.13 to 0.53 MHz/V comes through vgm. Almost all the rest comes through the followers, whose current sources run out of headroom at the top of the swing (R13 in `doc/design_review.rst`, `doc/failures/lobuf_supply_pushing.md`).
 
-With pd high the source draws 0.57 (tt) to 2.59 uA (ff_hot) of leakage, and vgm wakes within 0.80 us. With pd low and en low the clamp fights the core's inverters, and at the 300 MHz point the source draws 4.8 to 5.1 mA (the same pdown runs), so pd, not en, is the way to idle the source. Below the control range vgm settles down to vctrl 0 V, and at the skewed corners sf and fs the control range is guaranteed from 0.3 V (`doc/datasheet.md`), both recorded with the leaves on their schematics (ae3fe3e) and not run again with them drawn.
+With pd high the source draws 0.57 (tt) to 2.59 uA (ff_hot) of leakage, and vgm wakes within 0.80 us. With pd low and en low the clamp fights the core's inverters, and at the 300 MHz point the source draws 4.8 to 5.1 mA (the same pdown runs), so pd, not en, is the way to idle the source. Below the control range vgm settles down to vctrl 0 V, and at the skewed corners sf and fs the control range is guaranteed from 0.3 V (`doc/datasheet.md`, `make below-range` and `make crossings` on 488545c).
 
 Start-up reads 0 cycles because the enable clamp releases the loop from a full-swing state. The top of the high range at ss_hot has the least margin of any row, because the drawn bank loads the high-range node more than its budget allowed (R6 in `doc/design_review.rst`). The specification asks for power from the schematic, while signoff judges the power row on the extracted blocks. On the schematic the same tune point gave 11.55 mW at typical (`signoff sim signoff/qosc.toml tune --corner tt --schematic --at hi=1 --at vctrl=0.675` on d7f7eaf, before the blocks were drawn).
 
@@ -86,7 +86,7 @@ The planted faults are caught in the same runs. `divider_gain` (the divider's to
 
 Every row of the specification is met at every corner with every block drawn and extracted. `signoff/pending` lists what stage two has not built yet: the vector-projection phase shifter with its logic and logic fault. `make check` prints the list after the runs.
 
-The crossings beyond the locked corners, the supply pushing split by block and the run below the control range (`make crossings`, `make pushing`, `make below-range`) were last run with the regulator, bias and buffers on their schematics, and the figures of `doc/design_review.rst` are from those runs. The drawn regulator's gain margin is 11.73 dB at ss_cold, vctrl 0.25 V, against 12.76 dB on its schematic. Its loop at the ten crossings and skewed corners, rerun with every block drawn, gave at least 67.3 deg (ss_hot_rc_low, vctrl 0.25 V) and 11.08 dB (fs_cold, vctrl 0.25 V) (`signoff sim review/crossings.toml ldo_loop` at those corners on 614a78a), against the bars of 45 deg and 10 dB. The other crossing benches were not rerun.
+The crossings beyond the locked corners, the supply pushing split by block and the run below the control range (`make crossings`, `make pushing`, `make below-range`) were rerun on 488545c with every block extracted, and `doc/design_review.rst` gives their figures. Every row of tune and ldo_loop holds at the six crossings, with at least 67.3 deg (ss_hot_rc_low) and 11.08 dB (fs_cold, a skewed corner), both at vctrl 0.25 V, and the high-range top is at least 465.4 MHz (ss_hot_rc_low).
 
 At the kit's skewed corners the core is not mended. At fs, 85 C it stops at vctrl 0.25 V, and at fs, -40 C it runs there with about 130 mV, so the datasheet guarantees the control range from 0.3 V at sf and fs, where both bands still lie inside it (R11 in `doc/design_review.rst`, `doc/failures/skew_fs_bottom.md`).
 

@@ -174,8 +174,8 @@ The sequence is:
 
 ## Below the control range and at the skewed corners
 
-- Below the control range vgm follows vctrl down to 0 V and settles at every locked corner with pd and en low, so a DAC at reset may hold vctrl at 0 V. At vctrl 0 V vgm sits at 0.14 (ss_cold) to 5.1 mV (ff_hot), and from 0.05 V up within 3.1 mV of twice vctrl (`make below-range` on ae3fe3e). pd, not vctrl, turns the source off.
-- At the kit's skewed corners sf and fs (1.62 V, 85 C with the passives low and -40 C with them high) the control range guaranteed to give at least 150 mV in both ranges is 0.3 to 0.675 V. At fs, 85 C the core stops at vctrl 0.25 V, and at fs, -40 C it runs there with 129 mV. From 0.3 V the least amplitude is 155.8 mV (fs, 85 C), and both bands lie inside 0.3 to 0.675 V with wide margin (`make crossings CROSSINGS_JOBS=6` and `signoff sim review/crossings.toml tune --corner sf_hot,sf_cold,fs_hot,fs_cold --at hi=0,1 --at vctrl=0.3` on ae3fe3e, R11 in `doc/design_review.rst`).
+- Below the control range vgm follows vctrl down to 0 V and settles at every locked corner with pd and en low, so a DAC at reset may hold vctrl at 0 V. At vctrl 0 V vgm sits at 0.14 (ss_cold) to 5.2 mV (ff_hot), and from 0.05 V up within 3.1 mV of twice vctrl (`make below-range` on 488545c, every block extracted). pd, not vctrl, turns the source off.
+- At the kit's skewed corners sf and fs (1.62 V, 85 C with the passives low and -40 C with them high) the control range guaranteed to give at least 150 mV in both ranges is 0.3 to 0.675 V. At fs, 85 C the core stops at vctrl 0.25 V, and at fs, -40 C it runs there with 129 mV. From 0.3 V the least amplitude is 156.0 mV (fs, 85 C), and both bands lie inside 0.3 to 0.675 V with wide margin (`make crossings CROSSINGS_JOBS=8` and `signoff sim review/crossings.toml tune --corner sf_hot,sf_cold,fs_hot,fs_cold --at hi=0,1 --at vctrl=0.3` on 488545c, every block extracted, R11 in `doc/design_review.rst`).
 
 ## Layout
 
