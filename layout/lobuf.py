@@ -312,7 +312,8 @@ def draw(name="lobuf"):
     rail(top, "bottom", left, right, *bottom_rail, out_stubs + ends, tap="ptap")
     rail(top, "vdd", left, right, *vdd_rail, out_stubs + ends, tap="ntap", span=(well[0] + 0.5, well[1] - 0.5))
     rail(top, "top", left, right, *top_rail, gate_stubs + ends + drops, tap="ptap")
-    pins["vss"] = ("met3", (left, bottom_rail[0], right, bottom_rail[1]))
+    pins["vss"] = [("met3", (left, bottom_rail[0], right, bottom_rail[1])),
+                   ("met3", (left, top_rail[0], right, top_rail[1]))]
     pins["vdd"] = ("met3", (left, vdd_rail[0], right, vdd_rail[1]))
 
     # RIGHT-EDGE PINS
@@ -321,8 +322,9 @@ def draw(name="lobuf"):
         via_stack(top, "met1", "met2", box)
         pins[net] = ("met2", box)
 
-    for net, (layer, box) in pins.items():
-        label(top, layer, net, box)
+    for net, entries in pins.items():
+        for layer, box in entries if isinstance(entries, list) else [entries]:
+            label(top, layer, net, box)
     ROUTES.update(route)
     return top, pins
 

@@ -61,7 +61,7 @@ def merge(text):
         group["nf"] += int(values.get("nf", 1))
     count = sum(groups[key]["nf"] for key in order)
     out = []
-    for index, line in enumerate(lines):
+    for line in lines:
         if isinstance(line, str):
             out.append(line)
             continue

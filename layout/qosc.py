@@ -238,8 +238,7 @@ def draw(name="qosc"):
     # also takes the regulator's and the bias' vss rails.
     plate = CORE_VSS_PLATE
     rect(top, "met3", (plate[0], plate[1] - 2.0, plate[2], plate[1] + 0.18))
-    bottom_rail = first(buffers, "vss")
-    inner_rail = (bottom_rail[0], buffer_y + 30.1, bottom_rail[2], buffer_y + 31.3)
+    bottom_rail, inner_rail = sorted((box for _, box in buffers["vss"]), key=lambda box: box[1])
     for sign in (-1, 1):
         x0, x1 = sorted((sign * (plate[2] - 3.5), sign * (plate[2] - 0.5)))
         via_stack(top, "met3", "met4", (x0, plate[1] - 2.0, x1, plate[1] - 0.7))
