@@ -1,0 +1,159 @@
+.subckt vps vdd vss iref_ps lo_ip lo_in lo_qp lo_qn ps_p ps_n i_neg q_neg
++ isel0 isel1 isel2 isel3 isel4 isel5 isel6 isel7 isel8 isel9 isel10 isel11 isel12 isel13 isel14 isel15
++ isel16 isel17 isel18 isel19 isel20 isel21 isel22 isel23 isel24 isel25 isel26 isel27 isel28 isel29 isel30 isel31
++ qsel0 qsel1 qsel2 qsel3 qsel4 qsel5 qsel6 qsel7 qsel8 qsel9 qsel10 qsel11 qsel12 qsel13 qsel14 qsel15
++ qsel16 qsel17 qsel18 qsel19 qsel20 qsel21 qsel22 qsel23 qsel24 qsel25 qsel26 qsel27 qsel28 qsel29 qsel30 qsel31
+
+* INPUT COUPLING
+* 1.8 pF and 45 kOhm put the high-pass corner near 1.9 MHz, so the I and Q
+* lead is 1.5 deg at 75 MHz and a 1% RC mismatch moves it by 0.015 deg. The
+* bottom plates face the low-impedance lo pins.
+xcip g_ip lo_ip sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin g_in lo_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcqp g_qp lo_qp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcqn g_qn lo_qn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrip g_ip vb vss sky130_fd_pr__res_high_po w=0.35 l=45
+xrin g_in vb vss sky130_fd_pr__res_high_po w=0.35 l=45
+xrqp g_qp vb vss sky130_fd_pr__res_high_po w=0.35 l=45
+xrqn g_qn vb vss sky130_fd_pr__res_high_po w=0.35 l=45
+
+* GATE BIAS
+* vb is two thirds of vdd, so the pairs' sources keep room for the tails
+* at ss_cold and the drains stay in saturation with the full lo swing at
+* 1.98 V.
+xrb1 vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrb2 vb vb2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrb3 vb2 vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* TAIL BIAS
+* The diode is two thirds of a unit tail, so each tail sinks 30 uA. The
+* filter keeps the tails' switching kick off the diode.
+xdiode iref_ps iref_ps vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrvbn iref_ps vbn vss sky130_fd_pr__res_high_po w=0.35 l=10
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* SIGN BUFFERS
+xipos i_pos i_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinpos i_pos i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipneg i_negd i_pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinneg i_negd i_pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqpos q_pos q_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqnpos q_pos q_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqpneg q_negd q_pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqnneg q_negd q_pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOAD
+xrlp vdd ps_p vss sky130_fd_pr__res_high_po w=5.73 l=4.5
+xrln vdd ps_n vss sky130_fd_pr__res_high_po w=5.73 l=4.5
+
+* WIRE LOADS
+* Estimates until the phase shifter is drawn: the gate lines and outputs
+* run past 32 units each.
+cwgip g_ip vss 30f
+cwgin g_in vss 30f
+cwgqp g_qp vss 30f
+cwgqn g_qn vss 30f
+cwlip lo_ip vss 30f
+cwlin lo_in vss 30f
+cwlqp lo_qp vss 30f
+cwlqn lo_qn vss 30f
+cwpsp ps_p vss 60f
+cwpsn ps_n vss 60f
+
+* UNITS
+xui0 vdd vss vbn vb g_ip g_in ps_p ps_n isel0 i_pos i_negd vps_unit
+xui1 vdd vss vbn vb g_ip g_in ps_p ps_n isel1 i_pos i_negd vps_unit
+xui2 vdd vss vbn vb g_ip g_in ps_p ps_n isel2 i_pos i_negd vps_unit
+xui3 vdd vss vbn vb g_ip g_in ps_p ps_n isel3 i_pos i_negd vps_unit
+xui4 vdd vss vbn vb g_ip g_in ps_p ps_n isel4 i_pos i_negd vps_unit
+xui5 vdd vss vbn vb g_ip g_in ps_p ps_n isel5 i_pos i_negd vps_unit
+xui6 vdd vss vbn vb g_ip g_in ps_p ps_n isel6 i_pos i_negd vps_unit
+xui7 vdd vss vbn vb g_ip g_in ps_p ps_n isel7 i_pos i_negd vps_unit
+xui8 vdd vss vbn vb g_ip g_in ps_p ps_n isel8 i_pos i_negd vps_unit
+xui9 vdd vss vbn vb g_ip g_in ps_p ps_n isel9 i_pos i_negd vps_unit
+xui10 vdd vss vbn vb g_ip g_in ps_p ps_n isel10 i_pos i_negd vps_unit
+xui11 vdd vss vbn vb g_ip g_in ps_p ps_n isel11 i_pos i_negd vps_unit
+xui12 vdd vss vbn vb g_ip g_in ps_p ps_n isel12 i_pos i_negd vps_unit
+xui13 vdd vss vbn vb g_ip g_in ps_p ps_n isel13 i_pos i_negd vps_unit
+xui14 vdd vss vbn vb g_ip g_in ps_p ps_n isel14 i_pos i_negd vps_unit
+xui15 vdd vss vbn vb g_ip g_in ps_p ps_n isel15 i_pos i_negd vps_unit
+xui16 vdd vss vbn vb g_ip g_in ps_p ps_n isel16 i_pos i_negd vps_unit
+xui17 vdd vss vbn vb g_ip g_in ps_p ps_n isel17 i_pos i_negd vps_unit
+xui18 vdd vss vbn vb g_ip g_in ps_p ps_n isel18 i_pos i_negd vps_unit
+xui19 vdd vss vbn vb g_ip g_in ps_p ps_n isel19 i_pos i_negd vps_unit
+xui20 vdd vss vbn vb g_ip g_in ps_p ps_n isel20 i_pos i_negd vps_unit
+xui21 vdd vss vbn vb g_ip g_in ps_p ps_n isel21 i_pos i_negd vps_unit
+xui22 vdd vss vbn vb g_ip g_in ps_p ps_n isel22 i_pos i_negd vps_unit
+xui23 vdd vss vbn vb g_ip g_in ps_p ps_n isel23 i_pos i_negd vps_unit
+xui24 vdd vss vbn vb g_ip g_in ps_p ps_n isel24 i_pos i_negd vps_unit
+xui25 vdd vss vbn vb g_ip g_in ps_p ps_n isel25 i_pos i_negd vps_unit
+xui26 vdd vss vbn vb g_ip g_in ps_p ps_n isel26 i_pos i_negd vps_unit
+xui27 vdd vss vbn vb g_ip g_in ps_p ps_n isel27 i_pos i_negd vps_unit
+xui28 vdd vss vbn vb g_ip g_in ps_p ps_n isel28 i_pos i_negd vps_unit
+xui29 vdd vss vbn vb g_ip g_in ps_p ps_n isel29 i_pos i_negd vps_unit
+xui30 vdd vss vbn vb g_ip g_in ps_p ps_n isel30 i_pos i_negd vps_unit
+xui31 vdd vss vbn vb g_ip g_in ps_p ps_n isel31 i_pos i_negd vps_unit
+xuq0 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel0 q_pos q_negd vps_unit
+xuq1 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel1 q_pos q_negd vps_unit
+xuq2 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel2 q_pos q_negd vps_unit
+xuq3 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel3 q_pos q_negd vps_unit
+xuq4 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel4 q_pos q_negd vps_unit
+xuq5 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel5 q_pos q_negd vps_unit
+xuq6 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel6 q_pos q_negd vps_unit
+xuq7 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel7 q_pos q_negd vps_unit
+xuq8 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel8 q_pos q_negd vps_unit
+xuq9 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel9 q_pos q_negd vps_unit
+xuq10 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel10 q_pos q_negd vps_unit
+xuq11 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel11 q_pos q_negd vps_unit
+xuq12 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel12 q_pos q_negd vps_unit
+xuq13 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel13 q_pos q_negd vps_unit
+xuq14 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel14 q_pos q_negd vps_unit
+xuq15 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel15 q_pos q_negd vps_unit
+xuq16 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel16 q_pos q_negd vps_unit
+xuq17 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel17 q_pos q_negd vps_unit
+xuq18 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel18 q_pos q_negd vps_unit
+xuq19 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel19 q_pos q_negd vps_unit
+xuq20 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel20 q_pos q_negd vps_unit
+xuq21 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel21 q_pos q_negd vps_unit
+xuq22 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel22 q_pos q_negd vps_unit
+xuq23 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel23 q_pos q_negd vps_unit
+xuq24 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel24 q_pos q_negd vps_unit
+xuq25 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel25 q_pos q_negd vps_unit
+xuq26 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel26 q_pos q_negd vps_unit
+xuq27 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel27 q_pos q_negd vps_unit
+xuq28 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel28 q_pos q_negd vps_unit
+xuq29 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel29 q_pos q_negd vps_unit
+xuq30 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel30 q_pos q_negd vps_unit
+xuq31 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel31 q_pos q_negd vps_unit
+
+.ends vps
+
+* Unit cell: one tail steered to the direct, crossed or null pair.
+.subckt vps_unit vdd vss vbn vb g_p g_n ps_p ps_n sel pos neg
+
+* SELECT
+xpsel selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnsel selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* TAIL
+* L = 1 um for matching and output resistance. 30 uA in 9 um keeps the
+* saturation voltage near 0.15 V.
+xtail t vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* STEERING
+* Two switches in series on the signal path, each under 10 mV at 30 uA.
+xon m sel t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff nul selb t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdir sd pos m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrs sc neg m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PAIRS
+xd1 ps_n g_p sd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 ps_p g_n sd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1 ps_p g_p sc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2 ps_n g_n sc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 ps_p vb nul vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 ps_n vb nul vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends vps_unit
