@@ -45,9 +45,10 @@ layout-png: build/gds/tio_core.gds build/gds/qosc.gds
 
 # MODEL
 # Compiled by OpenVAF into build/model; the compiled file is never committed.
-model: build/model/qosc.osdi
+model: build/model/qosc.osdi build/model/vps.osdi
 
-build/model/qosc.osdi: model/qosc.va
+build/model/qosc.osdi: model/qosc.va model/table.vams
+build/model/%.osdi: model/%.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 

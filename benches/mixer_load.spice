@@ -1,8 +1,22 @@
-* Passive-mixer load on the four outputs: two nfet_01v8 switches on each
-* output, sources and drains held at 0.45 V through 50 ohm, at the end of the
-* route from the source's pins.
+* Load on the four outputs: the passive mixer's gates at the end of their
+* route, and the phase shifter's inputs.
 
 .subckt mixer_load lo_ip lo_in lo_qp lo_qn vss
+xgates lo_ip lo_in lo_qp lo_qn vss mixer_gates
+
+* PHASE SHIFTER INPUTS
+* The coupling capacitor in series with the arrays' gate lines. The phase
+* shifter's bench measures 168 to 171 fF at every corner at 75 and 300 MHz,
+* and its row input_load holds that figure to the 175 fF given here.
+cvpsip lo_ip vss 175f
+cvpsin lo_in vss 175f
+cvpsqp lo_qp vss 175f
+cvpsqn lo_qn vss 175f
+.ends mixer_load
+
+* Two nfet_01v8 switches on each output, sources and drains held at 0.45 V
+* through 50 ohm, at the end of the route from the source's pins.
+.subckt mixer_gates lo_ip lo_in lo_qp lo_qn vss
 vcm cm vss dc 0.45
 xmip lo_ip cm vss mixer_pair
 xmin lo_in cm vss mixer_pair
@@ -16,7 +30,7 @@ cwlip lo_ip vss 20f
 cwlin lo_in vss 20f
 cwlqp lo_qp vss 20f
 cwlqn lo_qn vss 20f
-.ends mixer_load
+.ends mixer_gates
 
 .subckt mixer_pair gate cm vss
 r1s cm s1 50

@@ -9,5 +9,14 @@ case "${1:-}" in
 esac
 out=${SIGNOFF_DIR:-$root/build/tb}
 mkdir -p "$out"
-iverilog -g2012 -o "$out/$top.vvp" "$root/rtl/phase_ctrl.sv" "$root/tb/$top.sv"
+
+# UNITS OF THE PHASE SHIFTER
+# The select width that the logic drives must be the phase shifter's unit
+# count per axis.
+units=$(sh "$root/tb/vps_units.sh" "${SIGNOFF_NETLIST:-$root/cells/vps.spice}")
+i_units=${units% *}
+q_units=${units#* }
+
+iverilog -g2012 -o "$out/$top.vvp" -P"$top.I_UNITS=$i_units" -P"$top.Q_UNITS=$q_units" \
+  "$root/rtl/phase_ctrl.sv" "$root/tb/$top.sv"
 vvp -n "$out/$top.vvp"

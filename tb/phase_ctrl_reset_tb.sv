@@ -1,5 +1,8 @@
 // phase_ctrl out of reset with its inputs unknown.
-module phase_ctrl_reset_tb;
+module phase_ctrl_reset_tb #(
+    parameter int I_UNITS = 0,   // select pins of the phase shifter per axis
+    parameter int Q_UNITS = 0
+);
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -9,6 +12,11 @@ module phase_ctrl_reset_tb;
   logic        i_neg, q_neg;
 
   phase_ctrl dut (.*);
+
+  initial
+    if ($bits(i_sel) != I_UNITS || $bits(q_sel) != Q_UNITS)
+      $fatal(1, "phase_ctrl drives %0d and %0d selects, the phase shifter has %0d and %0d units",
+             $bits(i_sel), $bits(q_sel), I_UNITS, Q_UNITS);
 
   always #10 clk = ~clk;
 

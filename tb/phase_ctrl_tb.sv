@@ -1,5 +1,8 @@
 // Every code of phase_ctrl against a model of its weight table.
-module phase_ctrl_tb;
+module phase_ctrl_tb #(
+    parameter int I_UNITS = 0,   // select pins of the phase shifter per axis
+    parameter int Q_UNITS = 0
+);
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -9,6 +12,11 @@ module phase_ctrl_tb;
   logic        i_neg, q_neg;
 
   phase_ctrl dut (.*);
+
+  initial
+    if ($bits(i_sel) != I_UNITS || $bits(q_sel) != Q_UNITS)
+      $fatal(1, "phase_ctrl drives %0d and %0d selects, the phase shifter has %0d and %0d units",
+             $bits(i_sel), $bits(q_sel), I_UNITS, Q_UNITS);
 
   always #10 clk = ~clk;   // 50 MHz
 

@@ -1,0 +1,337 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from qosc.measure import MeasureError, environment_number, read_wave, tone
+from qosc.model_bench import BenchError, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "vps.osdi"
+SOURCE = ROOT / "model" / "vps.va"
+STEP_DEG = 5.625
+CODES = 64
+
+# Transistor codes: the octants and the codes beside each sign change of an
+# axis (I changes sign at 16 and 48, Q at 0 and 32). The four axis codes are
+# the model's fit; the other twelve are its comparison.
+OCTANTS = [0, 8, 16, 24, 32, 40, 48, 56]
+BESIDE_SIGN_CHANGES = [1, 15, 17, 31, 33, 47, 49, 63]
+AXIS_CODES = {"i_pos": 0, "q_pos": 16, "i_neg": 32, "q_neg": 48}
+RUN_ORDER = [0, 1, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 49, 56, 63]
+
+# Drive: the source's specified least amplitude (150 mV differential peak)
+# behind about the followers' output resistance, with the mixer's gates on
+# each lo node. The amplitude rises over RAMP_S so that the coupling
+# capacitors start charged to their mean.
+DRIVE_V = 0.150
+SOURCE_OHM = 200
+RAMP_S = 20e-9
+FIRST_CODE_S = 30e-9
+SETTLE_S = 20e-9
+CYCLES = {75: 2, 300: 4}
+POINTS_PER_CYCLE = 50
+
+# Selects: the logic's outputs with real edges behind a gate's output resistance
+EDGE_S = 0.1e-9
+SELECT_OHM = 1000
+
+
+# CODE TABLE
+# The selects and signs come from the logic itself, simulated in Icarus.
+
+def code_table(folder):
+    vvp = folder / "phase_ctrl_table.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "phase_ctrl.sv"),
+                               str(ROOT / "tb" / "phase_ctrl_table.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError(f"vvp failed: {run.stderr.strip()}")
+    return parse_table(run.stdout)
+
+
+def parse_table(text):
+    """Selects and signs of every code, with the signed unit counts w_i and w_q."""
+    table = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "code":
+            continue
+        if (len(words) != 6 or not words[1].isdigit() or len(words[2]) != 32 or len(words[3]) != 32
+                or len(words[4]) != 1 or len(words[5]) != 1 or any(set(word) - {"0", "1"} for word in words[2:])):
+            raise BenchError(f"code table: unreadable line {line!r}")
+        code = int(words[1])
+        if code in table:
+            raise BenchError(f"code table: code {code} given twice")
+        i_sel = [int(bit) for bit in reversed(words[2])]
+        q_sel = [int(bit) for bit in reversed(words[3])]
+        i_neg, q_neg = int(words[4]), int(words[5])
+        table[code] = {"isel": i_sel, "qsel": q_sel, "i_neg": i_neg, "q_neg": q_neg,
+                       "w_i": sum(i_sel) * (-1 if i_neg else 1), "w_q": sum(q_sel) * (-1 if q_neg else 1)}
+    if sorted(table) != list(range(CODES)):
+        raise BenchError(f"code table: {len(table)} codes of {CODES}")
+    return table
+
+
+# TRANSISTORS
+
+def select_sources(table, starts, vdd):
+    lines = []
+    names = [f"isel{k}" for k in range(32)] + [f"qsel{k}" for k in range(32)] + ["i_neg", "q_neg"]
+    for name in names:
+        if name.startswith("isel"):
+            levels = [table[code]["isel"][int(name[4:])] for code in RUN_ORDER]
+        elif name.startswith("qsel"):
+            levels = [table[code]["qsel"][int(name[4:])] for code in RUN_ORDER]
+        else:
+            levels = [table[code][name] for code in RUN_ORDER]
+        points = [f"0 {levels[0] * vdd}"]
+        for start, before, after in zip(starts[1:], levels, levels[1:]):
+            if after != before:
+                points.append(f"{start:.6g} {before * vdd} {start + EDGE_S:.6g} {after * vdd}")
+        lines.append(f"v{name} {name}_drive 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_drive {name} {SELECT_OHM}")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_run(folder, table, freq, vdd):
+    period = 1 / freq
+    cycles = CYCLES[round(freq / 1e6)]
+    segment = SETTLE_S + cycles * period
+    starts = [FIRST_CODE_S + index * segment for index in range(len(RUN_ORDER))]
+    stop = starts[-1] + segment
+    step = period / POINTS_PER_CYCLE
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist or not Path(header).is_file() or not Path(netlist).is_file():
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+    ramp = f"(time < {RAMP_S} ? 0.5 * (1 - cos(pi * time / {RAMP_S})) : 1)"
+    selects = " ".join([f"isel{k}" for k in range(32)] + [f"qsel{k}" for k in range(32)])
+    deck = folder / "transistors.sp"
+    deck.write_text(f"""* phase shifter on transistors at {freq / 1e6:g} MHz through {len(RUN_ORDER)} codes
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/mixer_load.spice
+vvdd vdd 0 {vdd}
+iiref vdd iref_ps 20u
+
+* QUADRATURE DRIVE
+* Q lags I, so the output lags I by the code's phase.
+bip sip 0 v = {DRIVE_V / 2} * {ramp} * sin(2 * pi * {freq} * time)
+bin sin 0 v = {-DRIVE_V / 2} * {ramp} * sin(2 * pi * {freq} * time)
+bqp sqp 0 v = {-DRIVE_V / 2} * {ramp} * cos(2 * pi * {freq} * time)
+bqn sqn 0 v = {DRIVE_V / 2} * {ramp} * cos(2 * pi * {freq} * time)
+rip sip lo_ip {SOURCE_OHM}
+rin sin lo_in {SOURCE_OHM}
+rqp sqp lo_qp {SOURCE_OHM}
+rqn sqn lo_qn {SOURCE_OHM}
+xlo lo_ip lo_in lo_qp lo_qn 0 mixer_gates
+vsense lo_ip lo_ip_pin 0
+
+* SELECTS
+{select_sources(table, starts, vdd)}
+xdut vdd 0 iref_ps lo_ip_pin lo_in lo_qp lo_qn ps_p ps_n i_neg q_neg {selects} vps
+
+* MIXER LOAD
+vcm cm 0 0.45
+xmp ps_p cm 0 mixer_pair
+xmn ps_n cm 0 mixer_pair
+cwp ps_p 0 20f
+cwn ps_n 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+let vps = v(ps_p) - v(ps_n)
+let vi = v(lo_ip) - v(lo_in)
+let vq = v(lo_qp) - v(lo_qn)
+let iin = i(vsense)
+let idd = -i(vvdd)
+let vip = v(lo_ip)
+let vcm = (v(ps_p) + v(ps_n)) / 2
+wrdata transistors.txt vps vi vq vip vcm iin idd
+.endc
+.end
+""")
+    ngspice(deck, folder)
+    try:
+        wave = read_wave(folder / "transistors.txt", ("vps", "vi", "vq", "vip", "vcm", "iin", "idd"))
+    except MeasureError as error:
+        raise BenchError(str(error))
+    if wave["time"][-1] < stop * 0.999:
+        raise BenchError(f"transistors: the run ends at {wave['time'][-1]:.4g} s, before {stop:.4g} s")
+    return wave, starts, segment
+
+
+def code_phase(time, output, reference, freq, t0, t1):
+    """Output lag behind I in degrees, output amplitude, and the output as a complex tone against I."""
+    reference = tone(time, reference, freq, t0, t1)
+    output = tone(time, output, freq, t0, t1)
+    if abs(reference) < 1e-3 or abs(output) < 1e-3:
+        raise BenchError(f"no signal between {t0:.4g} and {t1:.4g} s")
+    ratio = output / reference
+    return -math.degrees(math.atan2(ratio.imag, ratio.real)), abs(output), ratio
+
+
+def transistor_figures(wave, starts, segment, freq):
+    period = 1 / freq
+    measured = {}
+    settle_error = 0.0
+    for code, start in zip(RUN_ORDER, starts):
+        final = code_phase(wave["time"], wave["vps"], wave["vi"], freq, start + SETTLE_S, start + segment)
+        early = code_phase(wave["time"], wave["vps"], wave["vi"], freq, start + SETTLE_S, start + SETTLE_S + period)
+        last = code_phase(wave["time"], wave["vps"], wave["vi"], freq, start + segment - period, start + segment)
+        settle_error = max(settle_error, abs(wrap(early[0] - last[0])))
+        vin = tone(wave["time"], wave["vip"], freq, start + SETTLE_S, start + segment)
+        current = tone(wave["time"], wave["iin"], freq, start + SETTLE_S, start + segment)
+        measured[code] = {"phase": final[0], "amp": final[1], "ratio": final[2],
+                          "cap": (current / vin).imag / (2 * math.pi * freq)}
+    inside = (wave["time"] >= starts[-1] + SETTLE_S) & (wave["time"] <= starts[-1] + segment)
+    drive = abs(tone(wave["time"], wave["vi"], freq, starts[-1] + SETTLE_S, starts[-1] + segment))
+    operating = {"power": float(np.mean(wave["idd"][inside])), "drive": drive,
+                 "vcm": float(np.mean(wave["vcm"][inside]))}
+    return measured, settle_error, operating
+
+
+def wrap(angle):
+    return 180.0 - (180.0 - angle) % 360.0
+
+
+def errors(phases):
+    """Phase errors against code * 5.625 deg, with their mean removed."""
+    raw = {code: wrap(phase - code * STEP_DEG) for code, phase in phases.items()}
+    offset = math.degrees(math.atan2(sum(math.sin(math.radians(e)) for e in raw.values()),
+                                     sum(math.cos(math.radians(e)) for e in raw.values())))
+    return {code: wrap(error - offset) for code, error in raw.items()}, offset
+
+
+def flatness_db(amplitudes):
+    average = float(np.mean(list(amplitudes.values())))
+    return max(abs(20 * math.log10(amplitude / average)) for amplitude in amplitudes.values())
+
+
+# MODEL
+# The gain and phase of one unit, per axis and sign, from the axis codes:
+# g (1 + j w tau) is the output for one unit over the axis input.
+
+def fit(measured, table, freq):
+    parameters = {}
+    omega = 2 * math.pi * freq
+    for name, code in AXIS_CODES.items():
+        axis = name[0]
+        weight = table[code][f"w_{axis}"]
+        other = table[code]["w_q" if axis == "i" else "w_i"]
+        if other != 0 or abs(weight) != 32:
+            raise BenchError(f"fit: code {code} is not a single full axis ({table[code]['w_i']}, {table[code]['w_q']})")
+        # Q lags I by 90 deg in the drive, so the Q unit is read against Q
+        unit = measured[code]["ratio"] / weight * (1 if axis == "i" else 1j)
+        parameters[f"g_{name}"] = unit.real
+        parameters[f"tau_{name}"] = unit.imag / unit.real / omega
+    return parameters
+
+
+def model_run(folder, table, parameters, freq, drive, vcm):
+    period = 1 / freq
+    cycles = 4
+    start = 2 * period
+    step = period / POINTS_PER_CYCLE
+    card = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+    instances = "\n".join(f"nm{code} ip in qp qn p{code} n{code} code{code}\n"
+                          f".model code{code} vps_model w_i={table[code]['w_i']} w_q={table[code]['w_q']} {card} "
+                          f"vcm={vcm}" for code in range(CODES))
+    outputs = " ".join(f"o{code}" for code in range(CODES))
+    lets = "\n".join(f"let o{code} = v(p{code}) - v(n{code})" for code in range(CODES))
+    deck = folder / "model.sp"
+    deck.write_text(f"""* phase shifter model at {freq / 1e6:g} MHz, every code
+vip ip 0 sin(0 {drive / 2:.6g} {freq})
+vin in 0 sin(0 {-drive / 2:.6g} {freq})
+vqp qp 0 sin(0 {-drive / 2:.6g} {freq} 0 0 90)
+vqn qn 0 sin(0 {drive / 2:.6g} {freq} 0 0 90)
+{instances}
+.control
+pre_osdi {OSDI}
+set wr_singlescale
+set wr_vecnames
+tran {step:.6g} {start + cycles * period:.6g} 0 {step:.6g}
+let vi = v(ip) - v(in)
+{lets}
+wrdata model.txt vi {outputs}
+.endc
+.end
+""")
+    ngspice(deck, folder)
+    names = ["vi"] + [f"o{code}" for code in range(CODES)]
+    try:
+        wave = read_wave(folder / "model.txt", names)
+    except MeasureError as error:
+        raise BenchError(str(error))
+    phases, amplitudes = {}, {}
+    for code in range(CODES):
+        phases[code], amplitudes[code], _ = code_phase(wave["time"], wave[f"o{code}"], wave["vi"], freq,
+                                                       start, start + cycles * period)
+    return phases, amplitudes
+
+
+# MAIN
+
+def settings():
+    try:
+        freq_mhz = environment_number("SIGNOFF_FREQ_MHZ")
+        vdd = environment_number("SIGNOFF_VDD")
+    except MeasureError as error:
+        raise BenchError(str(error))
+    if round(freq_mhz) not in CYCLES:
+        raise BenchError(f"SIGNOFF_FREQ_MHZ must be one of {sorted(CYCLES)}, not {freq_mhz:g}")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise BenchError("SIGNOFF_DIR is not set or not a folder")
+    return freq_mhz * 1e6, vdd, Path(folder)
+
+
+def main():
+    try:
+        if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+            raise BenchError(f"{OSDI} is missing or older than {SOURCE} (make model)")
+        freq, vdd, folder = settings()
+        table = code_table(folder)
+        wave, starts, segment = transistor_run(folder, table, freq, vdd)
+        measured, settle_error, operating = transistor_figures(wave, starts, segment, freq)
+        parameters = fit(measured, table, freq)
+        phases, amplitudes = model_run(folder, table, parameters, freq, operating["drive"], operating["vcm"])
+    except BenchError as error:
+        print(f"qosc.vps_bench: error: {error}", file=sys.stderr)
+        return 1
+
+    transistor_errors, offset = errors({code: value["phase"] for code, value in measured.items()})
+    transistor_amps = {code: value["amp"] for code, value in measured.items()}
+    model_errors, model_offset = errors(phases)
+    compared = [code for code in RUN_ORDER if code not in AXIS_CODES.values()]
+    agreement = max(abs(wrap(phases[code] - measured[code]["phase"])) for code in compared)
+
+    for code in RUN_ORDER:
+        print(f"vps: code {code:2d} lag {measured[code]['phase']:8.3f} deg, error {transistor_errors[code]:7.3f} deg, "
+              f"amplitude {1e3 * measured[code]['amp']:7.2f} mV, model {phases[code]:8.3f} deg "
+              f"{1e3 * amplitudes[code]:7.2f} mV")
+    print(f"phase_err_deg = {max(abs(e) for e in transistor_errors.values()):.4g}")
+    print(f"offset_deg = {offset:.4g}")
+    print(f"amp_dev_db = {flatness_db(transistor_amps):.4g}")
+    print(f"amp_min_mv = {1e3 * min(transistor_amps.values()):.5g}")
+    print(f"settle_err_deg = {settle_error:.4g}")
+    print(f"power_mw = {1e3 * operating['power'] * vdd:.4g}")
+    print(f"drive_mv = {1e3 * operating['drive']:.5g}")
+    print(f"input_cap_ff = {1e15 * max(value['cap'] for value in measured.values()):.4g}")
+    print(f"model_phase_err_deg = {max(abs(e) for e in model_errors.values()):.4g}")
+    print(f"model_amp_dev_db = {flatness_db(amplitudes):.4g}")
+    print(f"model_amp_min_mv = {1e3 * min(amplitudes.values()):.5g}")
+    print(f"model_agree_deg = {agreement:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
