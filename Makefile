@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low_vdd
 
-.PHONY: all tables layout merged strap-loads layout-png model typical test check review crossings pushing below-range mismatch sweeps datasheet clean
+.PHONY: all tables layout merged strap-loads layout-png model cosim typical test check review crossings pushing below-range mismatch sweeps datasheet clean
 
 all: tables layout model
 
@@ -51,6 +51,15 @@ build/model/qosc.osdi: model/qosc.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
+# LOGIC FOR D_COSIM
+# phase_ctrl compiled by Icarus for the whole-circuit run. The wrapper comes
+# first, so that its timescale holds for the RTL as well.
+cosim: build/cosim/phase_ctrl_cosim.vvp
+
+build/cosim/phase_ctrl_cosim.vvp: tb/phase_ctrl_cosim.sv rtl/phase_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ tb/phase_ctrl_cosim.sv rtl/phase_ctrl.sv
+
 # MAIN JOB
 # Whole source at the typical corner, 75 and 300 MHz, nominal devices, with
 # the core from its layout
@@ -63,7 +72,7 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: tables test merged model
+check: tables test merged model cosim
 	mkdir -p build/signoff
 	git rev-parse --short HEAD > build/signoff/commit.txt
 	status=0; \
