@@ -1,0 +1,225 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import make_cases
+from conftest import ROOT
+from qosc.measure import MeasureError
+from qosc.vps_measure import cosim_figures, read_schedule
+from test_measure import assert_refused, parse_figures, replace_field, truncate_mid_line
+
+CODES = [code for code, _ in make_cases.COSIM_LOADS]
+
+
+@pytest.fixture
+def write_cosim(tmp_path):
+    def write(folder="run", **settings):
+        make_cases.write_phase_shifter(tmp_path / folder, make_cases.phase_shifter(**settings))
+        return tmp_path / folder
+
+    return write
+
+
+def measure(folder, cycles=8):
+    return cosim_figures(folder, cycles, 20e-9)
+
+
+def run_cli(folder, *options):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "qosc.vps_measure", "cosim", *options],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def residual_peak(errors):
+    # peak error after the circular mean is removed, as the measurement defines it
+    offset = np.angle(np.mean(np.exp(1j * np.radians(errors))))
+    return max(abs(math.degrees(np.angle(np.exp(1j * (np.radians(error) - offset))))) for error in errors)
+
+
+# KNOWN ANSWERS
+
+def test_phase_of_each_code_lags_i(write_cosim):
+    out = measure(write_cosim(offset_deg=-0.4))
+    for code in CODES:
+        assert out[f"code{code}_phase_deg"] == pytest.approx((code * 5.625 - 0.4) % 360, abs=0.01)
+        assert out[f"code{code}_err_deg"] == pytest.approx(0.0, abs=0.01)
+    assert out["cosim_phase_offset_deg"] == pytest.approx(-0.4, abs=0.01)
+    assert out["cosim_phase_err_deg"] < 0.01
+    assert out["cosim_freq_mhz"] == pytest.approx(292.7, rel=1e-5)
+
+
+def test_errors_less_their_mean(write_cosim):
+    out = measure(write_cosim(offset_deg=3.0, errors_deg=(0.3, -0.2, 0.1, -0.2)))
+    for code, error in zip(CODES, (0.3, -0.2, 0.1, -0.2)):
+        assert out[f"code{code}_err_deg"] == pytest.approx(error, abs=0.01)
+    assert out["cosim_phase_offset_deg"] == pytest.approx(3.0, abs=0.01)
+    assert out["cosim_phase_err_deg"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_amplitude_is_the_smallest_fundamental(write_cosim):
+    out = measure(write_cosim(amp_ps=0.35, gains=(1.0, 1.0, 0.5, 1.0)))
+    assert out["code39_amp_mv"] == pytest.approx(175.0, rel=1e-3)
+    assert out["code5_amp_mv"] == pytest.approx(350.0, rel=1e-3)
+    assert out["cosim_amp_min_mv"] == pytest.approx(175.0, rel=1e-3)
+
+
+def test_inverted_output_reads_half_a_turn(write_cosim):
+    out = measure(write_cosim(offset_deg=180.0))
+    assert abs(out["cosim_phase_offset_deg"]) == pytest.approx(180.0, abs=0.01)
+    assert out["code5_phase_deg"] == pytest.approx(208.125, abs=0.01)
+    assert out["cosim_phase_err_deg"] < 0.01
+
+
+def test_wrong_q_sign_in_one_quadrant(write_cosim):
+    # code 22 carried as if Q were inverted: (-s, -c) lies at -123.75 deg
+    out = measure(write_cosim(carried=(5, -22, 39, 56)))
+    errors = (0.0, -2 * 22 * 5.625, 0.0, 0.0)
+    assert out["cosim_phase_err_deg"] == pytest.approx(residual_peak(errors), abs=0.01)
+    assert out["cosim_phase_err_deg"] > 90.0
+
+
+def test_code_off_by_one(write_cosim):
+    out = measure(write_cosim(carried=(5, 23, 39, 56)))
+    assert out["cosim_phase_err_deg"] == pytest.approx(residual_peak((0.0, 5.625, 0.0, 0.0)), abs=0.01)
+    assert out["code22_err_deg"] == pytest.approx(0.75 * 5.625, abs=0.01)
+
+
+def test_lead_is_not_lag(write_cosim):
+    # every code leading I by code * 5.625 deg instead of lagging it
+    out = measure(write_cosim(carried=[-code for code in CODES]))
+    assert out["cosim_phase_err_deg"] > 60.0
+
+
+# SCHEDULE
+
+def test_reads_schedule_as_the_deck_writes_it(tmp_path):
+    (tmp_path / "schedule.txt").write_text(
+        "load 5 1.7E-07\nload 22 2.3E-07\nload 39 2.9E-07\nload 56 3.5E-07\nstop 4.1E-07\n")
+    loads, stop = read_schedule(tmp_path / "schedule.txt")
+    assert loads == [(5, pytest.approx(170e-9)), (22, pytest.approx(230e-9)), (39, pytest.approx(290e-9)),
+                     (56, pytest.approx(350e-9))]
+    assert stop == pytest.approx(410e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no load line"),
+    ("load 5 1.7E-07\nload 22 2.3E-07\n", "no stop line"),
+    ("load 5.5 1.7E-07\nstop 4.1E-07\n", "not an integer"),
+    ("load 64 1.7E-07\nstop 4.1E-07\n", "not an integer"),
+    ("load -1 1.7E-07\nstop 4.1E-07\n", "not an integer"),
+    ("load 5 2.3E-07\nload 22 1.7E-07\nstop 4.1E-07\n", "do not increase"),
+    ("load 5 1.7E-07\nstop 1.0E-07\n", "do not increase"),
+    ("load 5 1.7E-07\nload 5 2.3E-07\nstop 4.1E-07\n", "loaded twice"),
+    ("load 5 1.7E-07\nstop 4.1E-07\nload 22 4.5E-07\n", "after the stop"),
+    ("5 1.7E-07\nstop 4.1E-07\n", "expected"),
+    ("load 5 1.7E-0x\nstop 4.1E-07\n", "non-numeric"),
+    ("load 5 nan\nstop 4.1E-07\n", "NaN"),
+])
+def test_refuses_bad_schedule(tmp_path, text, message):
+    (tmp_path / "schedule.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_schedule(tmp_path / "schedule.txt")
+
+
+# REFUSALS
+
+def cut_rows(text):
+    lines = text.splitlines(keepends=True)
+    return "".join(lines[:len(lines) * 95 // 100])
+
+
+def drop_vps(text):
+    rows = [line.split() for line in text.splitlines()]
+    index = rows[0].index("vps")
+    return "".join(" ".join(row[:index] + row[index + 1:]) + "\n" for row in rows)
+
+
+DAMAGE = {
+    "truncated mid-line": (truncate_mid_line, "truncated"),
+    "rows cut before the stop": (cut_rows, "before the run's stop time"),
+    "non-numeric": (replace_field("1.2x3e-01"), "non-numeric"),
+    "nan": (replace_field("nan"), "NaN"),
+    "missing vps": (drop_vps, "missing column vps"),
+    "empty": (lambda text: "", "empty"),
+}
+
+
+@pytest.mark.parametrize("kind", DAMAGE)
+def test_refuses_damaged_wave(write_cosim, kind):
+    damage, message = DAMAGE[kind]
+    folder = write_cosim()
+    wave_file = folder / "wave.txt"
+    wave_file.write_text(damage(wave_file.read_text()))
+    with pytest.raises(MeasureError, match=message):
+        measure(folder)
+
+
+def test_refuses_missing_files(write_cosim, tmp_path):
+    with pytest.raises(MeasureError, match="no waveform file"):
+        measure(tmp_path / "nothing")
+    folder = write_cosim()
+    (folder / "schedule.txt").unlink()
+    with pytest.raises(MeasureError, match="no schedule file"):
+        measure(folder)
+
+
+def test_refuses_too_few_cycles(write_cosim):
+    folder = write_cosim()
+    measure(folder, cycles=9)
+    with pytest.raises(MeasureError, match="code 5, window 190 to 230 ns: too few cycles"):
+        measure(folder, cycles=11)
+
+
+def test_refuses_loads_too_close(write_cosim):
+    loads = ((5, 170e-9), (22, 200e-9), (39, 290e-9), (56, 350e-9))
+    with pytest.raises(MeasureError, match="code 5, .*too few cycles"):
+        measure(write_cosim(loads=loads))
+
+
+def test_refuses_phase_still_moving(write_cosim):
+    measure(write_cosim("steady", drift_deg=0.1))
+    with pytest.raises(MeasureError, match="phase still moves"):
+        measure(write_cosim("moving", drift_deg=2.0))
+
+
+def test_refuses_silent_output(write_cosim):
+    with pytest.raises(MeasureError, match="no signal"):
+        measure(write_cosim(amp_ps=2e-4))
+
+
+# COMMAND LINE
+
+def test_cli_prints_figures(write_cosim):
+    result = run_cli(write_cosim(errors_deg=(0.3, -0.2, 0.1, -0.2)))
+    assert result.returncode == 0, result.stderr
+    out = parse_figures(result.stdout)
+    per_code = [f"code{code}_{name}" for code in CODES for name in ("phase_deg", "err_deg", "amp_mv")]
+    assert list(out) == per_code + ["cosim_freq_mhz", "cosim_phase_offset_deg", "cosim_phase_err_deg",
+                                    "cosim_amp_min_mv", "cosim_vgm_drift_mv"]
+    assert out["cosim_phase_err_deg"] == pytest.approx(0.3, abs=0.01)
+    assert out["cosim_amp_min_mv"] == pytest.approx(350.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("kind", ["truncated mid-line", "rows cut before the stop", "non-numeric", "missing vps"])
+def test_cli_refuses_damaged_wave(write_cosim, kind):
+    folder = write_cosim()
+    wave_file = folder / "wave.txt"
+    wave_file.write_text(DAMAGE[kind][0](wave_file.read_text()))
+    assert_refused(run_cli(folder))
+
+
+def test_cli_refuses_missing_files_and_options(write_cosim, tmp_path):
+    assert_refused(run_cli(None))
+    assert_refused(run_cli(tmp_path / "nothing"))
+    folder = write_cosim()
+    assert_refused(run_cli(folder, "--cycles", "1"))
+    assert_refused(run_cli(folder, "--cycles", "11"))
+    (folder / "schedule.txt").write_text("load 5 1.7E-07\n")
+    assert_refused(run_cli(folder))
