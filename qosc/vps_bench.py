@@ -6,14 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from qosc.measure import MeasureError, environment_number, read_wave, tone
+from qosc.measure import MeasureError, environment_number, read_wave, tone, wrap_degrees
 from qosc.model_bench import BenchError, ngspice
+from qosc.vps_measure import CODES, STEP_DEG, phase_errors
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "vps.osdi"
 SOURCE = ROOT / "model" / "vps.va"
-STEP_DEG = 5.625
-CODES = 64
 
 # Transistor codes: the octants and the codes beside each sign change of an
 # axis (I changes sign at 16 and 48, Q at 0 and 32). The four axis codes are
@@ -187,7 +186,7 @@ def transistor_figures(wave, starts, segment, freq):
         final = code_phase(wave["time"], wave["vps"], wave["vi"], freq, start + SETTLE_S, start + segment)
         early = code_phase(wave["time"], wave["vps"], wave["vi"], freq, start + SETTLE_S, start + SETTLE_S + period)
         last = code_phase(wave["time"], wave["vps"], wave["vi"], freq, start + segment - period, start + segment)
-        settle_error = max(settle_error, abs(wrap(early[0] - last[0])))
+        settle_error = max(settle_error, abs(wrap_degrees(early[0] - last[0])))
         vin = tone(wave["time"], wave["vip"], freq, start + SETTLE_S, start + segment)
         current = tone(wave["time"], wave["iin"], freq, start + SETTLE_S, start + segment)
         measured[code] = {"phase": final[0], "amp": final[1], "ratio": final[2],
@@ -197,18 +196,6 @@ def transistor_figures(wave, starts, segment, freq):
     operating = {"power": float(np.mean(wave["idd"][inside])), "drive": drive,
                  "vcm": float(np.mean(wave["vcm"][inside]))}
     return measured, settle_error, operating
-
-
-def wrap(angle):
-    return 180.0 - (180.0 - angle) % 360.0
-
-
-def errors(phases):
-    """Phase errors against code * 5.625 deg, with their mean removed."""
-    raw = {code: wrap(phase - code * STEP_DEG) for code, phase in phases.items()}
-    offset = math.degrees(math.atan2(sum(math.sin(math.radians(e)) for e in raw.values()),
-                                     sum(math.cos(math.radians(e)) for e in raw.values())))
-    return {code: wrap(error - offset) for code, error in raw.items()}, offset
 
 
 def flatness_db(amplitudes):
@@ -308,11 +295,11 @@ def main():
         print(f"qosc.vps_bench: error: {error}", file=sys.stderr)
         return 1
 
-    transistor_errors, offset = errors({code: value["phase"] for code, value in measured.items()})
+    transistor_errors, offset = phase_errors({code: value["phase"] for code, value in measured.items()})
     transistor_amps = {code: value["amp"] for code, value in measured.items()}
-    model_errors, model_offset = errors(phases)
+    model_errors, _ = phase_errors(phases)
     compared = [code for code in RUN_ORDER if code not in AXIS_CODES.values()]
-    agreement = max(abs(wrap(phases[code] - measured[code]["phase"])) for code in compared)
+    agreement = max(abs(wrap_degrees(phases[code] - measured[code]["phase"])) for code in compared)
 
     for code in RUN_ORDER:
         print(f"vps: code {code:2d} lag {measured[code]['phase']:8.3f} deg, error {transistor_errors[code]:7.3f} deg, "

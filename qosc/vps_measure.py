@@ -105,6 +105,14 @@ def code_window(t, vi, vps, cycles, start, stop, max_freq_drift_pct=0.2, max_amp
 
 # ALL CODES
 
+def phase_errors(phases):
+    """Errors against code * 5.625 deg, less their circular mean, which the
+    input coupling and the phase shifter's own delay set for every code alike."""
+    errors = {code: wrap_degrees(phase - code * STEP_DEG) for code, phase in phases.items()}
+    offset = math.degrees(np.angle(np.mean([np.exp(1j * math.radians(error)) for error in errors.values()])))
+    return {code: wrap_degrees(error - offset) for code, error in errors.items()}, offset
+
+
 def cosim(wave, loads, stop, cycles, settle=SETTLE_S, **limits):
     t = wave["time"]
     if t[-1] < stop - END_TOLERANCE_S:
@@ -121,11 +129,7 @@ def cosim(wave, loads, stop, cycles, settle=SETTLE_S, **limits):
             raise MeasureError(f"code {code}, window {1e9 * (load + settle):.4g} to {1e9 * end:.4g} ns: "
                                f"{error}") from None
 
-    # Errors against code * 5.625 deg, less their circular mean, which the
-    # input coupling and the phase shifter's own delay set for every code alike.
-    errors = {code: wrap_degrees(result["phase_deg"] - code * STEP_DEG) for code, result in results.items()}
-    offset = math.degrees(np.angle(np.mean([np.exp(1j * math.radians(error)) for error in errors.values()])))
-    residuals = {code: wrap_degrees(error - offset) for code, error in errors.items()}
+    residuals, offset = phase_errors({code: result["phase_deg"] for code, result in results.items()})
 
     out = {}
     for code, result in results.items():

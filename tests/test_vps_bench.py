@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from qosc.model_bench import BenchError
-from qosc.vps_bench import (AXIS_CODES, STEP_DEG, code_phase, errors, fit, flatness_db, parse_table,
-                            transistor_figures)
+from qosc.vps_bench import AXIS_CODES, code_phase, fit, flatness_db, parse_table, transistor_figures
+from qosc.vps_measure import STEP_DEG, phase_errors
 
 FREQ = 300e6
 
@@ -57,14 +57,14 @@ def test_code_phase_refuses_silence():
 def test_errors_remove_the_mean_offset():
     phases = {code: code * STEP_DEG + 7.5 for code in range(0, 64, 4)}
     phases[8] += 1.2
-    found, offset = errors(phases)
+    found, offset = phase_errors(phases)
     assert offset == pytest.approx(7.5 + 1.2 / 16, abs=1e-4)
     assert max(abs(value) for value in found.values()) == pytest.approx(1.2 * 15 / 16, abs=1e-4)
 
 
 def test_errors_across_the_wrap():
     phases = {63: 63 * STEP_DEG - 360 + 0.5, 0: -0.5, 1: STEP_DEG}
-    found, offset = errors(phases)
+    found, offset = phase_errors(phases)
     assert offset == pytest.approx(0.0, abs=1e-9)
     assert found[63] == pytest.approx(0.5, abs=1e-9)
 
@@ -72,7 +72,7 @@ def test_errors_across_the_wrap():
 def test_errors_catch_one_code_off_by_one():
     phases = {code: code * STEP_DEG for code in range(0, 64, 8)}
     phases[24] = 25 * STEP_DEG
-    found, _ = errors(phases)
+    found, _ = phase_errors(phases)
     assert max(abs(value) for value in found.values()) > 0.8 * STEP_DEG
 
 
