@@ -90,13 +90,12 @@ def load_config(path):
     path = need(path)
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
-    included = data.get("include", [])
-    if isinstance(included, str):
-        included = [included]
     parts = [(path, data)]
-    for name in included:
-        with open(need(ROOT / name), "rb") as handle:
-            parts.append((ROOT / name, tomllib.load(handle)))
+    for source, part in parts:
+        included = part.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            with open(need(ROOT / name), "rb") as handle:
+                parts.append((ROOT / name, tomllib.load(handle)))
 
     rows, corners = [], []
     for source, part in parts:

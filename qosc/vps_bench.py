@@ -134,6 +134,7 @@ vsense lo_ip lo_ip_pin 0
 
 * SELECTS
 {select_sources(table, starts, vdd)}
+.options klu
 xdut vdd 0 iref_ps lo_ip_pin lo_in lo_qp lo_qn ps_p ps_n i_neg q_neg {selects} vps
 
 * MIXER LOAD
@@ -300,6 +301,18 @@ def main():
     model_errors, _ = phase_errors(phases)
     compared = [code for code in RUN_ORDER if code not in AXIS_CODES.values()]
     agreement = max(abs(wrap_degrees(phases[code] - measured[code]["phase"])) for code in compared)
+
+    # Per-code record for the datasheet's plot
+    with open(folder / "codes.txt", "w") as handle:
+        handle.write("code model_lag_deg model_err_deg model_amp_mv transistor\n")
+        for code in range(CODES):
+            handle.write(f"{code} {phases[code]:.5f} {model_errors[code]:.5f} {1e3 * amplitudes[code]:.4f} "
+                         f"{int(code in measured)}\n")
+    with open(folder / "transistor_codes.txt", "w") as handle:
+        handle.write("code lag_deg err_deg amp_mv\n")
+        for code in RUN_ORDER:
+            handle.write(f"{code} {measured[code]['phase']:.5f} {transistor_errors[code]:.5f} "
+                         f"{1e3 * measured[code]['amp']:.4f}\n")
 
     for code in RUN_ORDER:
         print(f"vps: code {code:2d} lag {measured[code]['phase']:8.3f} deg, error {transistor_errors[code]:7.3f} deg, "
