@@ -7,9 +7,9 @@ files and ran no simulation. A second reading of the plan against the
 specification added case R1, and the reviews of the whole circuit and of
 the signed-off source added R2 to R13. The review of stage two added DR10
 to DR13, and the review of the quiet tuning supply R14 to R16. Drawing every
-block closed R9 and DR13 and found R17 to R19. DR12 waits for the phase
-shifter and is on the pending list. Each finding below is covered by a row of
-``signoff/qosc.toml`` or by a run made once outside CI, whose result is given
+block closed R9 and DR13 and found R17 to R19, and the phase shifter closed
+DR12. Each finding below is covered by a row of ``signoff/qosc.toml`` or
+``signoff/vps.toml``, or by a run made once outside CI, whose result is given
 with the command that made it. Figures are from the schematic at the corner
 named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
 ``tio_core`` its layout, a schematic figure is repeated by adding
@@ -464,6 +464,25 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        margin at least 69.1 deg at the lightest load (ff_hot, vctrl 0.25 V),
        mirror error at most 4.29 % (ff_hot), follower gain at least 0.709
        (ss_cold), and the whole extracted macro at 0.0196 deg at 300 MHz, tt.
+   * - DR12
+     - A whole-circuit transient of the phase shifter through 64 codes at
+       300 MHz is about 159,000 points at about 6 ms a point, 14 to 16
+       minutes a run and 150 CPU-minutes at five corners and two
+       frequencies, against 5 minutes of CI.
+     - medium
+     - The block bench (``qosc/vps_bench.py``) runs the phase shifter alone
+       at each corner and frequency through 16 codes in one transient, the
+       octant codes and the codes beside each sign change, with the selects
+       that the logic itself gives in Icarus. The model ``model/vps.va`` is
+       fitted from the four axis codes of that run and gives all 64 codes.
+       One whole-circuit run at tt steps the source, the phase shifter and
+       the logic (through d_cosim) through four codes, one in each quadrant.
+     - Rows of ``signoff/vps.toml``: ``vps_model_agreement`` (at most
+       0.2578 deg, ss_cold, 300 MHz, against 0.5 deg), the transistor and
+       model rows at every corner, ``cosim_phase_error`` (0.054 deg). The
+       whole configuration took 204 s with its two faults (``signoff run
+       signoff/vps.toml`` on fdbd1c6), the bench ``vps`` 605 CPU-seconds in
+       10 runs and the whole-circuit run 85.
    * - DR13
      - With every leaf drawn, the wire estimates between blocks (8 fF on each
        core output, 20 fF on each lo output, 16 fF on vgm) would have left

@@ -10,8 +10,9 @@ class RunTimesError(Exception):
 def run_seconds(folder):
     # Every run is one ngspice thread, so the span from its first file to its
     # last is the CPU time it took, as long as no more runs than cores shared
-    # the machine.
-    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    # the machine. A link counts by its own time, not its target's, because
+    # signoff links built files such as the logic's compiled model into a run.
+    stamps = [path.lstat().st_mtime for path in folder.iterdir() if path.is_symlink() or path.is_file()]
     if len(stamps) < 2:
         raise RunTimesError(f"{folder}: fewer than two files, no span to measure")
     return max(stamps) - min(stamps)

@@ -21,6 +21,18 @@ def test_seconds_add_up_per_bench(tmp_path):
     assert bench_seconds(spec) == {"quad": (2, 42.0), "tune": (1, 5.0)}
 
 
+def test_link_counts_by_its_own_time(tmp_path):
+    target = tmp_path / "built.vvp"
+    target.write_text("x\n")
+    os.utime(target, (10.0, 10.0))
+    folder = tmp_path / "spec" / "cosim" / "tt"
+    make_run(folder, 1000.0, 1070.0)
+    link = folder / "cosim1"
+    link.symlink_to(target)
+    os.utime(link, (1000.0, 1000.0), follow_symlinks=False)
+    assert bench_seconds(tmp_path / "spec") == {"cosim": (1, 70.0)}
+
+
 def test_run_with_one_file_fails(tmp_path):
     folder = tmp_path / "spec" / "quad" / "tt_hi_0"
     folder.mkdir(parents=True)

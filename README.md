@@ -13,7 +13,11 @@ coupledint-iq is a quadrature sinusoid source for SKY130 at 1.8 V. It feeds the 
                     └──────────── crossed (one inversion) ◄───────────────┘
    hi ─► range inverters ─► bank switches      en ─► clamp on ip
    ip in qp qn ─► lobuf (four PMOS followers) ─► lo_ip lo_in lo_qp lo_qn ─► mixer gates
+                                                          │ AC coupled
+   clk, rst_n, load, code ─► phase_ctrl ─► selects, signs ─► vps (32 units an axis) ─► ps_p ps_n ─► mixer gates
 ```
+
+The phase shifter vps takes the four lo outputs and gives one differential output at a phase of code times 5.625 degrees behind I. Its output is the sum cos(theta) I + sin(theta) Q, made by 32 unit cells an axis. Each unit steers one tail current to a direct pair, a crossed pair or a null pair that splits it equally between both outputs, so the load current and the output common mode are the same for every code. The control logic phase_ctrl registers the code and drives every select and sign from one register, so a code step never passes through another phase. vps is a schematic for now, and phase_ctrl goes through the PDK's stock OpenROAD flow.
 
 ## Layout
 
@@ -69,6 +73,17 @@ The corner figures come from `make check` on commit 32f4d41 (every configuration
 | Bias mirror current error, bias alone (`bias.toml`) | at most 5 % | 4.29 % | ff_hot | extracted bias |
 | Follower gain into the mixer gates at 300 MHz, buffers alone (`lobuf.toml`) | at least 0.63 | 0.709 | ss_cold | extracted buffers |
 | Whole macro in quadrature at 300 MHz, tt (`macro.toml`) | at most 1.5 deg | 0.020 deg | tt | extracted macro |
+| Phase shifter, peak phase error at 16 codes, mean removed (`vps.toml`) | at most 2 deg | 0.338 deg | ss_cold, 300 MHz | schematic |
+| Phase shifter, amplitude from its mean at 16 codes | at most 1 dB | 0.344 dB | ss_cold, 75 MHz | schematic |
+| Phase shifter, least amplitude at the mixer gates, 150 mV driven | at least 150 mV | 168.3 mV | ff_hot_low_vdd, 300 MHz | schematic |
+| Phase shifter, phase 20 ns after a code step against the settled phase | at most 1 deg | 0.024 deg | ss_hot, 300 MHz | schematic |
+| Phase shifter, power with its bias current | at most 5 mW | 3.56 mW | tt | schematic |
+| Phase shifter, input capacitance carried by the source's benches | at most 175 fF | 170.9 fF | ss_cold, 75 MHz | schematic |
+| Phase shifter over all 64 codes, peak phase error and amplitude from its mean | at most 2 deg, 1 dB | 0.342 deg, 0.403 dB | ss_cold, 300 MHz | model |
+| Phase shifter model against transistors at 12 codes not fitted | at most 0.5 deg | 0.258 deg | ss_cold, 300 MHz | model and schematic |
+| Source, phase shifter and logic through d_cosim, four codes, phase error and least amplitude | at most 2 deg, at least 150 mV | 0.054 deg, 339.1 mV | tt | schematic phase shifter, extracted source |
+| Logic: codes wrong against the table, unknown bits after reset | 0 | 0, 0 | Icarus | RTL |
+| Logic through the stock flow at 50 MHz: violations, setup and hold slack | 0, at least 0 ns | 0, 11.68 ns, 0.284 ns | slow and fast Liberty, 5 % derate | routed netlist |
 
 The phase-noise estimate has two terms. The core term, from the noise currents of the four integrator outputs, is -104.5 (ff_hot) to -115.9 dBc/Hz (ss_cold). The tuning term, from the noise at vgm times the tuning gain (596 to 844 MHz/V on vgm), is -98.0 to -99.7 dBc/Hz and sets the total. Flicker noise of the core upconverted by the running oscillator is in neither. A DAC on vctrl adds no more than the source's own noise while it stays under 8.2 nV/sqrt(Hz) at 1 MHz (the least over the corners, ss_cold). The regulator rejects supply noise at 1 MHz by 20.6 to 22.3 dB only, so supply ripple near 1 MHz reaches the frequency through vgm at about 60 MHz/V. Static supply pushing at 300 MHz is 0.46 (ff_hot, stepping down from 1.98 V) to 13.1 MHz/V (ss_hot), of which 0.13 to 0.53 MHz/V comes through vgm. Almost all the rest comes through the followers, whose current sources run out of headroom at the top of the swing (R13 in `doc/design_review.rst`, `doc/failures/lobuf_supply_pushing.md`).
 
@@ -84,7 +99,7 @@ The planted faults are caught in the same runs. `divider_gain` (the divider's to
 
 ## Open items
 
-Every row of the specification is met at every corner with every block drawn and extracted. `signoff/pending` lists what stage two has not built yet: the vector-projection phase shifter with its logic and logic fault. `make check` prints the list after the runs.
+Every row of the specification is met at every corner with every block drawn and extracted, and every row of the phase shifter and its logic is met at every corner on its schematic. `signoff/pending` lists what is not built yet: the phase shifter's layout. `make check` prints the list after the runs.
 
 The crossings beyond the locked corners, the supply pushing split by block and the run below the control range (`make crossings`, `make pushing`, `make below-range`) were rerun on 488545c with every block extracted, and `doc/design_review.rst` gives their figures. Every row of tune and ldo_loop holds at the six crossings, with at least 67.3 deg (ss_hot_rc_low) and 11.08 dB (fs_cold, a skewed corner), both at vctrl 0.25 V, and the high-range top is at least 465.4 MHz (ss_hot_rc_low).
 
@@ -103,7 +118,33 @@ At the kit's skewed corners the core is not mended. At fs, 85 C it stops at vctr
 | lo_ip, lo_in | output | about 0.6 to 1.6 V | in-phase pair, to the mixer gates |
 | lo_qp, lo_qn | output | about 0.6 to 1.6 V | quadrature pair, lags I by 90 degrees |
 
-The IP has no sequential logic. en, hi and pd are static levels. en and hi are buffered by inverters inside the core, and pd by an inverter in the bias block, which also gates the core's enable with it, so the check's logic parts (the Icarus reset test, the OpenROAD flow and the logic fault) do not apply to it.
+The source has no sequential logic. en, hi and pd are static levels. en and hi are buffered by inverters inside the core, and pd by an inverter in the bias block, which also gates the core's enable with it. The project's logic is the phase shifter's control, below.
+
+## Phase shifter
+
+| Pin of vps | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | supply |
+| iref_ps | input | 20 uA into the pin | bias of the 64 unit tails (30 uA each) |
+| lo_ip, lo_in, lo_qp, lo_qn | input | from the source's lo pins | AC coupled inside, high-pass corner near 1.9 MHz, about 170 fF each |
+| ps_p, ps_n | output | about 1.25 to 1.6 V common mode | phase-shifted pair, to a mixer's gates |
+| isel0 to isel31, qsel0 to qsel31 | input | CMOS | unit selects of each axis, from phase_ctrl |
+| i_neg, q_neg | input | CMOS | axis signs, from phase_ctrl |
+
+| Port of phase_ctrl | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz |
+| rst_n | input | asynchronous reset to code 0, active low |
+| load | input | code is registered on the rising clock edge while load is high |
+| code[5:0] | input | phase = code times 5.625 degrees behind I |
+| i_sel[31:0], q_sel[31:0] | output | unit selects, thermometer from bit 0, to isel and qsel |
+| i_neg, q_neg | output | axis signs |
+
+The weight table is the pair of integers of amplitude 29.7 to 32.5 units nearest in phase to each code in the first quadrant (at most 0.185 degrees off and 0.73 dB of amplitude ripple), rotated by the quadrant. `signoff/vps.toml` judges the phase shifter on its schematic, because it is not drawn yet, and holds the logic's bench (`tb/phase_ctrl_tb.sv`, every code against a model of the table), the reset test (`tb/phase_ctrl_reset_tb.sv`, unknown outputs with load and code unknown), the stock OpenROAD flow (`flow/run_flow.sh`, sky130hd at 50 MHz, slow and fast Liberty with a 5 % derate), the phase shifter's bench (`qosc/vps_bench.py`) and the whole-circuit run (`benches/vps_cosim.spice`, source, phase shifter and logic through d_cosim in Icarus). The logic benches and the flow read the phase shifter's unit count per axis from its netlist, and fail if the logic's select width differs.
+
+The phase shifter's bench drives the four inputs with exact quadrature at 150 mV differential, the source's least amplitude, through 200 ohm, and steps through the octant codes and the codes beside each sign change (0, 1, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 49, 56 and 63), each held for 20 ns and then measured over whole cycles. The selects are those that phase_ctrl gives in Icarus for each code. The model `model/vps.va` is the weighted sum of the I and Q inputs with one unit's gain and phase per axis and sign, fitted from the four axis codes (0, 16, 32 and 48) of the same run, and gives all 64 codes. The other twelve codes compare it with the transistors.
+
+The planted logic fault `vps_q_sign` inverts the sign of Q for codes 16 to 31. The logic's bench finds 32 codes wrong (fault `vps_q_sign_table`), and in the whole-circuit run code 22 comes out 93.7 degrees off (fault `vps_q_sign_phase`).
 
 ## Use
 
@@ -113,7 +154,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 make typical     # the core's layout, then the whole source at typical: 75 and 300 MHz, frequency, phase error, amplitude
 make layout      # every block's and the macro's GDS from layout/, into build/gds/
 make strap-loads # the strap capacitances between blocks, from the extracted macro, into cells/qosc.spice
-make model       # model/qosc.va compiled by OpenVAF into build/model/
+make model       # model/qosc.va and model/vps.va compiled by OpenVAF into build/model/
+make cosim       # the logic's wrapper for d_cosim compiled by Icarus into build/cosim/
 make check       # sizing tables, pytest, the layout, the model, signoff run on every configuration in signoff/, the pending list
 make sweeps      # the model bench at every corner and range, recorded in doc/records/sweeps.csv
 make mismatch    # quad with 100 mismatch samples at typical, recorded in doc/records/mismatch.csv
@@ -157,12 +199,15 @@ The times below are from `bash .ci/run` on a clean clone of commit b159e50 with 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: gm_nauta, cap_bank, tio_core, ldo, bias, lobuf and the top qosc |
-| `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise, pdown and core of the source, ldo_light, bias_mirror and lobuf_gain of the drawn leaves, and the mixer load |
-| `qosc/` | waveform measurement run after each transient bench, the model bench, and the writer of the records |
-| `model/` | the Verilog-A model of the source (`qosc.va`) and its table reader |
+| `cells/` | one SPICE subcircuit a block: gm_nauta, cap_bank, tio_core, ldo, bias, lobuf, the top qosc and the phase shifter vps |
+| `benches/` | ngspice testbenches quad, tune, ldo_loop, pnoise, pdown and core of the source, ldo_light, bias_mirror and lobuf_gain of the drawn leaves, the whole-circuit run vps_cosim, and the mixer load |
+| `qosc/` | waveform measurement run after each transient bench, the model bench, the phase shifter's bench and the writer of the records |
+| `model/` | the Verilog-A models of the source (`qosc.va`, with its table reader) and of the phase shifter (`vps.va`) |
+| `rtl/` | the phase shifter's control logic `phase_ctrl` |
+| `tb/` | the logic's testbenches in Icarus, the table it gives for the phase shifter's bench, and the wrapper for d_cosim |
+| `flow/` | the stock OpenROAD flow's configuration and constraints of phase_ctrl, and the script that runs it |
 | `sizing/` | gm/ID and delay tables from kit sweeps (`make tables`) |
-| `signoff/` | sign-off configurations (`qosc.toml` for the whole source, `tio_core.toml`, `ldo.toml`, `bias.toml` and `lobuf.toml` for each drawn block alone, `macro.toml` for the drawn macro), the locked limits, the corners of the drawn blocks and the pending list |
+| `signoff/` | sign-off configurations (`qosc.toml` for the whole source, `tio_core.toml`, `ldo.toml`, `bias.toml` and `lobuf.toml` for each drawn block alone, `macro.toml` for the drawn macro, `vps.toml` for the phase shifter and its logic), the locked limits, the corners of the drawn blocks and the phase shifter, and the pending list |
 | `review/` | runs made once outside CI for the design review |
 | `layout/` | gdstk scripts of every block and the macro: devices, resistors and MIMs, transconductor and inverters, capacitor array, core, regulator, bias, buffers, macro, and the strap loads |
 | `doc/` | the datasheet and its generator, the records of the long runs, design review table, notes on design failures, the strap note and the layout pictures |
