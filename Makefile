@@ -108,11 +108,12 @@ CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ss_cold_high_vdd,ff_hot_rc_high,ff_hot
 SKEWED := sf_hot,sf_cold,fs_hot,fs_cold
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
-crossings: merged
+crossings: merged model
 	status=0; \
 	signoff sim review/crossings.toml tune --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/tune -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/ldo_loop -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/crossings.toml pnoise --corner $(SKEWED) --out $(CROSSINGS_OUT)/pnoise -j $(CROSSINGS_JOBS) || status=1; \
+	signoff sim review/vps_crossings.toml vps --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/vps -j $(CROSSINGS_JOBS) || status=1; \
 	exit $$status
 
 # Supply pushing at each locked corner's 300 MHz point, split by the block
