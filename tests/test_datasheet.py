@@ -1,4 +1,5 @@
 import importlib.util
+import shutil
 import subprocess
 import sys
 
@@ -138,6 +139,88 @@ def test_noise_folder_of_unknown_corner_fails(tmp_path):
         datasheet.read_noise(tmp_path, ["tt"])
 
 
+# PHASE SHIFTER
+
+def vps_case(tmp_path):
+    shutil.copytree(CASES / "vps", tmp_path / "vps")
+    return tmp_path / "vps"
+
+
+def test_pins_and_ports_from_the_design():
+    pins, units = datasheet.vps_pins(ROOT / "cells/vps.spice")
+    assert units == 32
+    assert ["isel0 to isel31", "input", "from phase_ctrl i_sel, 1 steers the I unit to a signal pair"] in pins
+    ports, widths = datasheet.logic_ports(ROOT / "rtl/phase_ctrl.sv")
+    assert [port[0] for port in ports] == ["clk", "rst_n", "load", "code", "i_sel", "q_sel", "i_neg", "q_neg"]
+    assert widths["code"] == {"direction": "input", "width": 6}
+
+
+def test_unknown_pin_fails(tmp_path):
+    netlist = tmp_path / "vps.spice"
+    netlist.write_text((ROOT / "cells/vps.spice").read_text().replace(" i_neg q_neg\n", " i_neg q_neg trim\n", 1))
+    with pytest.raises(datasheet.DatasheetError, match="pins trim of vps are not in the datasheet's pin table"):
+        datasheet.vps_pins(netlist)
+
+
+def test_codes_of_each_frequency():
+    codes = datasheet.read_codes(CASES / "vps", "tt", 300, 64)
+    assert len(codes["model"]) == 64 and len(codes["transistors"]) == 16
+    assert codes["model"][1]["model_err_deg"] == 0.2 and codes["transistors"][-1]["code"] == 63
+
+
+def test_missing_codes_file_fails(tmp_path):
+    run = vps_case(tmp_path)
+    (run / "spec/vps/tt_freq_mhz_300/codes.txt").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="tt_freq_mhz_300/codes.txt is missing"):
+        datasheet.read_codes(run, "tt", 300, 64)
+
+
+def test_missing_frequency_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no vps run at tt, 150 MHz"):
+        datasheet.read_codes(CASES / "vps", "tt", 150, 64)
+
+
+def test_garbled_codes_line_fails(tmp_path):
+    run = vps_case(tmp_path)
+    path = run / "spec/vps/tt_freq_mhz_75/codes.txt"
+    path.write_text(path.read_text().replace("\n7 ", "\n7 x", 1))
+    with pytest.raises(datasheet.DatasheetError, match=r"tt_freq_mhz_75/codes.txt:9: unparsed line '7 x"):
+        datasheet.read_codes(run, "tt", 75, 64)
+
+
+def test_transistor_codes_must_match(tmp_path):
+    run = vps_case(tmp_path)
+    path = run / "spec/vps/tt_freq_mhz_75/transistor_codes.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="transistor_codes.txt holds codes"):
+        datasheet.read_codes(run, "tt", 75, 64)
+
+
+def test_row_missing_a_corner_fails():
+    config = datasheet.load_config(ROOT / "signoff/vps.toml")
+    spec = next(spec for spec in config["rows"] if spec["name"] == "vps_model_phase_error")
+    corners = [corner["name"] for corner in config["corners"]]
+    values = [value for value in datasheet.read_values(CASES / "vps/spec/values.csv") if value["row"] == spec["name"]]
+    datasheet.check_points(spec, values, corners)
+    with pytest.raises(datasheet.DatasheetError, match="has no value at ss_hot freq_mhz=300"):
+        datasheet.check_points(spec, [value for value in values if value["where"] != "ss_hot freq_mhz=300"], corners)
+
+
+def test_missing_cosim_figure_fails(tmp_path):
+    run = vps_case(tmp_path)
+    path = run / "spec/cosim/tt/post.log"
+    path.write_text(path.read_text().replace("code22_amp_mv = 351\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="no code22_amp_mv in run.log or post.log"):
+        datasheet.read_cosim(run, ROOT / "benches/vps_cosim.spice")
+
+
+def test_garbled_flow_line_fails(tmp_path):
+    run = vps_case(tmp_path)
+    (run / "spec/flow/tt/command.log").write_text("violations = 0\nsetup_slack_ns = 1.2.5\n")
+    with pytest.raises(datasheet.DatasheetError, match=r"command.log:2: unparsed line 'setup_slack_ns = 1.2.5'"):
+        datasheet.read_flow(run, ROOT / "flow/phase_ctrl/constraint.sdc", ROOT / "flow/phase_ctrl/config.mk")
+
+
 # WHOLE DATASHEET
 
 def small_macro(folder):
@@ -152,11 +235,22 @@ def small_macro(folder):
     return path
 
 
+def small_runs(tmp_path, vps_run=CASES / "vps"):
+    return run_cli("--run", str(CASES / "qosc"), "--core-run", str(CASES / "tio_core"),
+                   "--drawn-runs", str(CASES / "drawn"), "--macro-gds", str(small_macro(tmp_path)),
+                   "--mismatch", str(CASES / "mismatch.csv"), "--sweeps", str(CASES / "sweeps.csv"),
+                   "--vps-run", str(vps_run), "--out", str(tmp_path))
+
+
+def test_missing_vps_run_fails(tmp_path):
+    result = small_runs(tmp_path, tmp_path / "novps")
+    assert result.returncode != 0
+    assert "novps/report.json is missing" in result.stderr
+    assert not (tmp_path / "datasheet.md").exists()
+
+
 def test_datasheet_from_small_runs(tmp_path):
-    result = run_cli("--run", str(CASES / "qosc"), "--core-run", str(CASES / "tio_core"),
-                     "--drawn-runs", str(CASES / "drawn"), "--macro-gds", str(small_macro(tmp_path)),
-                     "--mismatch", str(CASES / "mismatch.csv"), "--sweeps", str(CASES / "sweeps.csv"),
-                     "--out", str(tmp_path))
+    result = small_runs(tmp_path)
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "datasheet.md").read_text()
     table = {line.split(" | ")[0].split("(`")[-1].rstrip("`)"): line for line in text.splitlines()
@@ -180,5 +274,26 @@ def test_datasheet_from_small_runs(tmp_path):
                   if line.startswith("| ") and "(`" in line and "| uA |" in line or "| mA |" in line}
     assert power_down["pd_current_ua"].endswith("| uA | 0.1 | 0.2 | 0.6 | 0.4 | 0.5 |")
     assert power_down["en_low_current_ma"].endswith("| mA | 4.1 | 4.2 | not measured | 4.4 | 4.5 |")
-    for name in ("tuning", "startup", "phase_error", "regulator_loop"):
+    assert "The source has no sequential logic" in text
+    assert "and 175 fF on each output for the phase shifter's inputs (`mixer_load`" in text
+    for name in ("tuning", "startup", "phase_error", "regulator_loop", "vps_codes"):
         assert (tmp_path / "plots" / f"{name}.png").stat().st_size > 1000
+
+    section = text.split("## Phase shifter", 1)[1]
+    assert "Each axis has 32 units." in section
+    assert "| isel0 to isel31 | input |" in section
+    assert "| code | input | 6 | phase code, theta = code * 5.625 deg |" in section
+    assert "| Icarus | vps logic |" in table["logic_table"]
+    assert "| at least 0 | ns | 12.5 | 12.5 | 12.5 | tt | met | stock flow | vps flow |" in table["setup_slack"]
+    assert "| 3.5 at every tt point (2) |" in table["vps_power"] and "| schematic | vps vps |" in table["vps_power"]
+    assert "| 0.35 | ff_hot_low_vdd freq_mhz=300 | met, row not in the run's report | model |" in \
+        table["vps_model_phase_error"]
+    assert "| not measured, the vps bench printed no phase_err_deg |" in table["vps_phase_error"]
+    assert "| source extracted (tio_core), phase shifter schematic, logic in Icarus | vps cosim |" in \
+        table["cosim_amplitude"]
+    assert "| 300 | 0.2 | 0.25 | 230 to 236 | 229 to 235 |" in section
+    assert "| Clock period of clk | 20 (50 MHz) | ns |" in section
+    assert "| Derate, late and early | 1.05 and 0.95 |" in section
+    assert "| Worst hold slack, slow and fast corners (`hold_slack_ns`) | 0.3 | ns |" in section
+    assert "| 22 | 123.8 | 123.6 | 0.02 | 351 |" in section
+    assert "loads codes 5, 22, 39 and 56" in section and "The source ran at 293 MHz" in section
