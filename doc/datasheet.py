@@ -69,8 +69,8 @@ LOGIC_PORTS = {
     "code": "phase code, theta = code * {step} deg",
     "i_sel": "I units steered to the output, thermometer from bit 0, to isel",
     "q_sel": "Q units steered to the output, thermometer from bit 0, to qsel",
-    "i_neg": "sign of I, to i_neg",
-    "q_neg": "sign of Q, to q_neg",
+    "i_neg": "1 selects the crossed pair for I, to i_neg",
+    "q_neg": "1 selects the crossed pair for Q, to q_neg",
 }
 FLOW_FIGURES = [
     ("setup_slack_ns", "Worst setup slack, slow and fast corners", "ns"),
@@ -1182,18 +1182,18 @@ def vps_section(run, info, phase):
     return [
         "## Phase shifter",
         "",
-        f"The vector-projection phase shifter `vps` turns the source's quadrature outputs into one output of "
-        f"{codes} phases. Its output ps_p, ps_n is the weighted sum cos(theta) I + sin(theta) Q, with theta = code "
-        f"* {fmt(step)} deg, and its control logic `phase_ctrl` turns the code into the weights. The phase shifter "
-        "is not drawn yet, so it is judged on its schematic (`cells/vps.spice`, with estimated wire loads) in "
-        "`signoff/vps.toml`, a configuration of kind models.",
+        "The vector-projection phase shifter `vps` turns the source's quadrature outputs into one output at any "
+        f"of {codes} phases. Its output ps_p, ps_n is the weighted sum cos(theta) I + sin(theta) Q, with theta = "
+        f"code * {fmt(step)} deg, and its control logic `phase_ctrl` turns the code into the weights. The phase "
+        "shifter is not drawn yet, so it is judged on its schematic (`cells/vps.spice`, with estimated wire loads) "
+        "in `signoff/vps.toml`, a configuration of kind models.",
         "",
         f"Each axis has {units} units. A unit is one tail current, steered to one of three differential pairs on "
         "the shared resistive load: the direct pair, the crossed pair with its drains swapped, or the null pair, "
-        "whose gates sit at the common gate bias. The number of selected units of an axis sets its weight, and the "
-        "axis' sign line moves its selected units from the direct to the crossed pair. A unit that is not selected "
-        "passes its current through the null pair, so the load carries the same current at every code and the "
-        "output's common mode does not move with the code.",
+        "whose gates sit at the common gate bias. The number of selected units of an axis sets its weight, and "
+        "its sign (i_neg or q_neg) moves the selected units from the direct to the crossed pair. A unit that is "
+        "not selected passes its current through the null pair, so the load carries the same current at every "
+        "code and the output's common mode does not move with the code.",
         "",
         "The inputs are AC-coupled. Each lo pin drives its gate line through a 1.8 pF MIM capacitor, and 45 kOhm "
         "to two thirds of vdd sets the gate bias. The high-pass corner near 1.9 MHz leads I and Q alike, so it "
