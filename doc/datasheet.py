@@ -1241,7 +1241,7 @@ def vps_section(run, info, phase):
         "",
         "![Phase error and amplitude over the codes](plots/vps_codes.png)",
         "",
-        markdown_table(["Frequency (MHz)", "Model phase error (deg)", "Transistor phase error (deg)",
+        markdown_table(["Frequency (MHz)", "Peak model phase error (deg)", "Peak transistor phase error (deg)",
                         "Model amplitude (mV)", "Transistor amplitude (mV)", "Folder"], code_rows),
         "",
         "### Logic timing",
