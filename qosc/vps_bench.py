@@ -25,7 +25,8 @@ RUN_ORDER = [0, 1, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 49, 56, 63]
 # Drive: the source's specified least amplitude (150 mV differential peak)
 # behind about the followers' output resistance, with the mixer's gates on
 # each lo node. The amplitude rises over RAMP_S so that the coupling
-# capacitors start charged to their mean.
+# capacitors start charged to their mean. A review run may set another
+# amplitude through the parameter drive_mv.
 DRIVE_V = 0.150
 SOURCE_OHM = 200
 RAMP_S = 20e-9
@@ -98,7 +99,7 @@ def select_sources(table, starts, vdd):
     return "\n".join(lines) + "\n"
 
 
-def transistor_run(folder, table, freq, vdd):
+def transistor_run(folder, table, freq, vdd, drive):
     period = 1 / freq
     cycles = CYCLES[round(freq / 1e6)]
     segment = SETTLE_S + cycles * period
@@ -121,10 +122,10 @@ iiref vdd iref_ps 20u
 
 * QUADRATURE DRIVE
 * Q lags I, so the output lags I by the code's phase.
-bip sip 0 v = {DRIVE_V / 2} * {ramp} * sin(2 * pi * {freq} * time)
-bin sin 0 v = {-DRIVE_V / 2} * {ramp} * sin(2 * pi * {freq} * time)
-bqp sqp 0 v = {-DRIVE_V / 2} * {ramp} * cos(2 * pi * {freq} * time)
-bqn sqn 0 v = {DRIVE_V / 2} * {ramp} * cos(2 * pi * {freq} * time)
+bip sip 0 v = {drive / 2} * {ramp} * sin(2 * pi * {freq} * time)
+bin sin 0 v = {-drive / 2} * {ramp} * sin(2 * pi * {freq} * time)
+bqp sqp 0 v = {-drive / 2} * {ramp} * cos(2 * pi * {freq} * time)
+bqn sqn 0 v = {drive / 2} * {ramp} * cos(2 * pi * {freq} * time)
 rip sip lo_ip {SOURCE_OHM}
 rin sin lo_in {SOURCE_OHM}
 rqp sqp lo_qp {SOURCE_OHM}
@@ -276,19 +277,27 @@ def settings():
         raise BenchError(str(error))
     if round(freq_mhz) not in CYCLES:
         raise BenchError(f"SIGNOFF_FREQ_MHZ must be one of {sorted(CYCLES)}, not {freq_mhz:g}")
+    drive = DRIVE_V
+    if "SIGNOFF_DRIVE_MV" in os.environ:
+        try:
+            drive = environment_number("SIGNOFF_DRIVE_MV") / 1e3
+        except MeasureError as error:
+            raise BenchError(str(error))
+        if not 0 < drive < 2:
+            raise BenchError(f"SIGNOFF_DRIVE_MV must lie between 0 and 2000, not {1e3 * drive:g}")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
         raise BenchError("SIGNOFF_DIR is not set or not a folder")
-    return freq_mhz * 1e6, vdd, Path(folder)
+    return freq_mhz * 1e6, vdd, drive, Path(folder)
 
 
 def main():
     try:
         if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
             raise BenchError(f"{OSDI} is missing or older than {SOURCE} (make model)")
-        freq, vdd, folder = settings()
+        freq, vdd, drive, folder = settings()
         table = code_table(folder)
-        wave, starts, segment = transistor_run(folder, table, freq, vdd)
+        wave, starts, segment = transistor_run(folder, table, freq, vdd, drive)
         measured, settle_error, operating = transistor_figures(wave, starts, segment, freq)
         parameters = fit(measured, table, freq)
         phases, amplitudes = model_run(folder, table, parameters, freq, operating["drive"], operating["vcm"])
