@@ -1225,7 +1225,9 @@ def vps_section(run, info, phase):
         "alone are judged once, or at the typical corner, each for the reason given in `signoff/vps.toml`. In the "
         "source column, schematic is the transistor circuit of `cells/vps.spice`, and model is `model/vps.va`, "
         "fitted at each corner and frequency from the four axis codes of that run's transistors and run over every "
-        "code. "
+        "code. The bench drives 150 mV, the source's least amplitude, and the model holds at the drive of its fit "
+        "only. At 800 mV the pairs switch fully, the transistors still keep their phase error under 0.24 deg, and "
+        "the model departs from them by up to 0.83 deg (R20 in `doc/design_review.rst`). "
         "Icarus names the logic's benches in `tb/`, and stock flow the OpenROAD flow of `flow/run_flow.sh`. The "
         "whole-circuit rows take the source's blocks as its own run does, with the phase shifter's schematic and "
         "the logic in Icarus through d_cosim.",

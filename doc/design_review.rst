@@ -7,7 +7,7 @@ files and ran no simulation. A second reading of the plan against the
 specification added case R1, and the reviews of the whole circuit and of
 the signed-off source added R2 to R13. The review of stage two added DR10
 to DR13, and the review of the quiet tuning supply R14 to R16. Drawing every
-block closed R9 and DR13 and found R17 to R19, and the phase shifter closed
+block closed R9 and DR13 and found R17 to R19, and the phase shifter found R20 and closed
 DR12. Each finding below is covered by a row of ``signoff/qosc.toml`` or
 ``signoff/vps.toml``, or by a run made once outside CI, whose result is given
 with the command that made it. Figures are from the schematic at the corner
@@ -539,6 +539,24 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        followers give 0.88.
      - Row ``follower_gain`` of ``signoff/lobuf.toml``: the extracted
        buffers lose at most 0.5 % of the schematic's gain (tt, ``signoff run signoff/lobuf.toml`` on 855b31d).
+   * - R20
+     - The phase shifter's bench drives 150 mV, the source's least
+       amplitude, but the source gives several hundred mV at the 300 MHz
+       point (339 to 375 mV at ps in the whole-circuit run at tt). At 800 mV
+       the pairs switch fully and the output swing takes them near the edge
+       of saturation, so the units no longer add linearly. The transistors
+       still hold 0.216 to 0.237 deg of phase error and 0.36 dB of flatness,
+       but the model, fitted at the same drive, departs by 0.43 (ff_hot_low_vdd),
+       0.66 (tt) and 0.83 deg (ss_cold) from the transistors.
+     - low
+     - The model is a fit at one drive and is used only at the drive of its
+       fit. Its rows and its agreement row are judged at 150 mV, and the
+       datasheet states that its figures hold at that drive. The circuit is
+       unchanged.
+     - ``signoff sim signoff/vps.toml vps --corner ss_cold,ff_hot_low_vdd,tt
+       --at freq_mhz=300 --at drive_mv=800`` on 8ced96a: least amplitude
+       284.7 mV (ff_hot_low_vdd), settling 0.028 deg, input load 156.9 to
+       159.1 fF.
 
 Crossings
 ---------
@@ -773,3 +791,46 @@ term is taken with K_vgm at f0. At tt the bench takes no extra run and gives
 the same figures as before the change (-98.088 dBc/Hz, 793.54 MHz/V,
 18.012 nV/sqrt(Hz), ``signoff sim signoff/qosc.toml pnoise --corner tt`` on
 9413b6c and on dbd03da).
+
+Phase shifter at the crossings
+------------------------------
+
+The phase shifter's bench ran once at the six crossings and the four skewed
+corners, at 75 and 300 MHz (``signoff sim review/vps_crossings.toml vps`` on
+the circuit of a8dea24, part of ``make crossings``). Every row of
+``signoff/vps.toml`` that the bench gives held at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Where
+   * - ``vps_phase_error``
+     - 0.431 deg
+     - fs_cold, 300 MHz
+   * - ``vps_amplitude_flatness``
+     - 0.348 dB
+     - fs_cold, 300 MHz
+   * - ``vps_amplitude``
+     - 179.6 mV
+     - fs_hot, 300 MHz
+   * - ``vps_settling``
+     - 0.024 deg
+     - fs_hot, 300 MHz
+   * - ``vps_power``
+     - 3.97 mW
+     - ss_cold_high_vdd
+   * - ``vps_input_load``
+     - 171.8 fF
+     - fs_cold, 75 MHz
+   * - ``vps_model_phase_error``
+     - 0.348 deg
+     - ss_cold_high_vdd, 300 MHz
+   * - ``vps_model_agreement``
+     - 0.385 deg
+     - fs_cold, 300 MHz
+
+The model agrees least at the cold points, where the pairs' gm is highest
+and the output swing largest at the same drive, which is the effect of R20
+at a smaller scale.
