@@ -142,13 +142,15 @@ The source has no sequential logic. en, hi and pd are static levels. en and hi a
 
 The weight table is the pair of integers of amplitude 29.7 to 32.5 units nearest in phase to each code in the first quadrant (at most 0.185 degrees off and 0.73 dB of amplitude ripple), rotated by the quadrant. `signoff/vps.toml` judges the phase shifter on its schematic, because it is not drawn yet, and holds the logic's bench (`tb/phase_ctrl_tb.sv`, every code against a model of the table), the reset test (`tb/phase_ctrl_reset_tb.sv`, unknown outputs with load and code unknown), the stock OpenROAD flow (`flow/run_flow.sh`, sky130hd at 50 MHz, slow and fast Liberty with a 5 % derate), the phase shifter's bench (`qosc/vps_bench.py`) and the whole-circuit run (`benches/vps_cosim.spice`, source, phase shifter and logic through d_cosim in Icarus). The logic benches and the flow read the phase shifter's unit count per axis from its netlist, and fail if the logic's select width differs.
 
-The phase shifter's bench drives the four inputs with exact quadrature at 150 mV differential, the source's least amplitude, through 200 ohm, and steps through the octant codes and the codes beside each sign change (0, 1, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 49, 56 and 63), each held for 20 ns and then measured over whole cycles. The selects are those that phase_ctrl gives in Icarus for each code. The model `model/vps.va` is the weighted sum of the I and Q inputs with one unit's gain and phase per axis and sign, fitted from the four axis codes (0, 16, 32 and 48) of the same run, and gives all 64 codes. The other twelve codes compare it with the transistors.
+The phase shifter's bench drives the four inputs with exact quadrature at 150 mV differential, the source's least amplitude, through 200 ohm, and steps through the octant codes and the codes beside each sign change (0, 1, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 49, 56 and 63), each held for 20 ns and then measured over whole cycles. The selects are those that phase_ctrl gives in Icarus for each code. The model `model/vps.va` is the weighted sum of the I and Q inputs with one unit's gain and phase per axis and sign, fitted from the four axis codes (0, 16, 32 and 48) of the same run, and gives all 64 codes. The other twelve codes compare it with the transistors. The model holds at the drive of its fit only. At 800 mV the transistors keep their phase error under 0.24 degrees, while the model departs from them by up to 0.83 degrees (R20 in `doc/design_review.rst`). At the crossings and skewed corners every row of the bench holds, with at least 179.6 mV (fs_hot) and at most 0.431 degrees (fs_cold).
+
+Icarus's shim for d_cosim hands over at most 32 bits a port, so the wrapper `tb/phase_ctrl_cosim.sv` has one input vector and three output vectors (i_sel, q_sel and the two signs) in a fixed order (`doc/failures/cosim_port_width.md`).
 
 The planted logic fault `vps_q_sign` inverts the sign of Q for codes 16 to 31. The logic's bench finds 32 codes wrong (fault `vps_q_sign_table`), and in the whole-circuit run code 22 comes out 93.7 degrees off (fault `vps_q_sign_phase`).
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make typical     # the core's layout, then the whole source at typical: 75 and 300 MHz, frequency, phase error, amplitude
