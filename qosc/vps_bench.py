@@ -20,7 +20,7 @@ SOURCE = ROOT / "model" / "vps.va"
 OCTANTS = [0, 8, 16, 24, 32, 40, 48, 56]
 BESIDE_SIGN_CHANGES = [1, 15, 17, 31, 33, 47, 49, 63]
 AXIS_CODES = {"i_pos": 0, "q_pos": 16, "i_neg": 32, "q_neg": 48}
-RUN_ORDER = [0, 1, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 49, 56, 63]
+RUN_ORDER = sorted(OCTANTS + BESIDE_SIGN_CHANGES)
 
 # Drive: the source's specified least amplitude (150 mV differential peak)
 # behind about the followers' output resistance, with the mixer's gates on
