@@ -44,6 +44,8 @@ xqpneg q_negd q_pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xqnneg q_negd q_pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOAD
+* 328 ohm at tt. With about 31 units' gm it gives 1.1 (ff_hot_low_vdd) to
+* 1.8 (ss_cold) from lo to ps, and drops the common mode by 0.3 V.
 xrlp vdd ps_p vss sky130_fd_pr__res_high_po w=5.73 l=4.5
 xrln vdd ps_n vss sky130_fd_pr__res_high_po w=5.73 l=4.5
 
@@ -142,13 +144,16 @@ xnsel selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xtail t vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * STEERING
-* Two switches in series on the signal path, each under 10 mV at 30 uA.
+* Two switches in series on the signal path, about 20 mV each at 30 uA (tt).
 xon m sel t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff nul selb t vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdir sd pos m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcrs sc neg m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PAIRS
+* lvt at 15 uA a side and minimum length, so the gate lines stay near
+* 170 fF with 64 gates each and the common source clears the tail at
+* ss_cold.
 xd1 ps_n g_p sd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2 ps_p g_n sd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc1 ps_p g_p sc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

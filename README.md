@@ -42,36 +42,36 @@ The core's capacitor array sits in the middle, with integrator I's transconducto
 
 The transistor figures are from the whole circuit, loaded by the passive-mixer gates and measured by `qosc/measure.py`. Every block is simulated from its layout as Magic extracts it (capacitance only). The regulator, bias and buffers take that extraction with each transistor's parallel fingers merged into one instance (`make merged`), and the core stays finger by finger as it was signed off. The straps between blocks enter as the capacitances extracted from the macro. The model figures are from `model/qosc.va`, whose parameters the model bench fits at each corner from DC sweeps of the extracted core and of the regulator.
 
-The corner figures come from `make check` on commit 32f4d41 (every configuration but qosc's faults SIGNOFF PASS, because two fault entries still lacked their build step, added in a4e3e4e), and the clean-clone `.ci/run` on b159e50, from which the datasheet was made, gave the same figures with every configuration SIGNOFF PASS. signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds every block as extracted (headers "tio_core, extracted by Magic" and "ldo, extracted by the project"), so the source column says which netlist each block was. The mismatch figures come from `make mismatch` on 02e6055, 100 samples in each range, and the tuning sweep from `make sweeps` on 9f2f402, both with the circuits of 32f4d41. The source column of both records reads "extracted core", because `qosc/records.py` named only the core until after they were written, although the cells file of every run in them holds every block as extracted.
+The corner figures come from the clean-clone `.ci/run` on commit 4e6ca5c, in which every configuration ended SIGNOFF PASS, and the datasheet is made from that run. The source's benches there carry the phase shifter's input on each lo output (175 fF), which moved the source's figures little against the run on b159e50 before it: the high-range top at ss_hot by -0.4 % (427.6 against 429.3 MHz) and the power at the top of the high range by +1.2 % (11.64 against 11.50 mW). signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds every block as extracted (headers "tio_core, extracted by Magic" and "ldo, extracted by the project"), so the source column says which netlist each block was. The mismatch figures come from `make mismatch` on 02e6055, 100 samples in each range, and the tuning sweep from `make sweeps` on 9f2f402, both with the circuits of 32f4d41 and without the phase shifter's input load, which is the same on all four outputs. The source column of both records reads "extracted core", because `qosc/records.py` named only the core until after they were written, although the cells file of every run in them holds every block as extracted.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Quadrature phase error, 100 mismatch samples a range | at most 1.5 deg | 0.80 deg | tt, 75 MHz, sample 17 | extracted layout |
 | Amplitude imbalance, 100 mismatch samples a range | at most 3 % | 1.05 % | tt, 75 MHz, sample 100 | extracted layout |
 | Phase error, 20 mismatch samples (the signoff row) | at most 1.5 deg | 0.80 deg | tt, 75 MHz, sample 17 | extracted layout |
-| Phase error, nominal devices, every corner | at most 1.5 deg | 0.022 deg | ff_hot, 300 MHz | extracted layout |
+| Phase error, nominal devices, every corner | at most 1.5 deg | 0.023 deg | ff_hot, 300 MHz | extracted layout |
 | Low range, frequency at vctrl 0.25 V | at most 50 MHz | 9.8 MHz | ff_hot | extracted layout |
 | Low range, frequency at vctrl 0.675 V | at least 100 MHz | 134.6 MHz | ss_hot | extracted layout |
 | High range, frequency at vctrl 0.25 V | at most 200 MHz | 28.5 MHz | ff_hot | extracted layout |
-| High range, frequency at vctrl 0.675 V | at least 400 MHz | 429.3 MHz | ss_hot | extracted layout |
-| Differential amplitude at the mixer gates | at least 150 mV | 170.2 mV | ff_hot_low_vdd, high range, vctrl 0.25 V | extracted layout |
+| High range, frequency at vctrl 0.675 V | at least 400 MHz | 427.6 MHz | ss_hot | extracted layout |
+| Differential amplitude at the mixer gates | at least 150 mV | 170.4 mV | ff_hot_low_vdd, low range, vctrl 0.25 V | extracted layout |
 | Start-up to 90 % of final amplitude | at most 40 cycles | 0 cycles | every point | extracted layout |
-| Power at the top of the high range | at most 18 mW | 11.50 mW | tt | extracted layout |
+| Power at the top of the high range | at most 18 mW | 11.64 mW | tt | extracted layout |
 | Regulator phase margin, worse of en high and low | at least 45 deg | 72.4 deg | ff_hot, vctrl 0.25 V | extracted layout |
 | Regulator gain margin, worse of en high and low | at least 10 dB | 11.73 dB | ss_cold, vctrl 0.25 V | extracted layout |
 | Model against transistors at each range's centre | at most 5 % | 3.4 % | ss_cold, 75 MHz | model and extracted layout |
-| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -97.1 dBc/Hz | ff_hot | extracted layout |
-| Phase noise at 1 MHz, core and tuning terms with a 2 kOhm DAC, every corner (project row) | at most -94 dBc/Hz | -97.1 dBc/Hz | ff_hot | extracted layout |
+| Phase noise at 1 MHz from 300 MHz (stretch, linear-oscillator estimate from .noise) | at most -85 dBc/Hz | -97.3 dBc/Hz | ff_hot_low_vdd | extracted layout |
+| Phase noise at 1 MHz, core and tuning terms with a 2 kOhm DAC, every corner (project row) | at most -94 dBc/Hz | -97.3 dBc/Hz | ff_hot_low_vdd | extracted layout |
 | Noise of the source itself at vgm, 1 MHz (project row) | at most 25 nV/sqrt(Hz) | 21.1 nV/sqrt(Hz) | ss_hot | extracted layout |
-| Tuning gain spread from 200 to 400 MHz (stretch) | at most 30 % | 5.6 % | tt | model |
+| Tuning gain spread from 200 to 400 MHz (stretch) | at most 30 % | 5.3 % | tt | model |
 | Current with pd high, vdd and iref together (project row) | at most 10 uA | 2.59 uA | ff_hot | extracted layout |
 | Wake time, pd falling to vgm within 1 % (project row) | at most 5 us | 0.80 us | ss_hot | extracted layout |
 | Frequency after pd and en cycled, against a fresh start (project row) | at most 0.5 % | 0.0005 % | ss_hot | extracted layout |
 | Amplitude after pd and en cycled, against a fresh start (project row) | at most 2 % | 0.0001 % | ss_hot | extracted layout |
-| Drawn core alone in quadrature, every corner (`tio_core.toml`) | at most 1.5 deg | 0.0047 deg | ss_cold, 300 MHz | extracted core |
+| Drawn core alone in quadrature, every corner (`tio_core.toml`) | at most 1.5 deg | 0.0049 deg | ss_cold, 300 MHz | extracted core |
 | Regulator phase margin at its lightest load, regulator alone (`ldo.toml`) | at least 45 deg | 69.1 deg | ff_hot, vctrl 0.25 V | extracted regulator |
 | Bias mirror current error, bias alone (`bias.toml`) | at most 5 % | 4.29 % | ff_hot | extracted bias |
-| Follower gain into the mixer gates at 300 MHz, buffers alone (`lobuf.toml`) | at least 0.63 | 0.709 | ss_cold | extracted buffers |
+| Follower gain into the mixer gates at 300 MHz, buffers alone (`lobuf.toml`) | at least 0.63 | 0.696 | ss_cold | extracted buffers |
 | Whole macro in quadrature at 300 MHz, tt (`macro.toml`) | at most 1.5 deg | 0.020 deg | tt | extracted macro |
 | Phase shifter, peak phase error at 16 codes, mean removed (`vps.toml`) | at most 2 deg | 0.338 deg | ss_cold, 300 MHz | schematic |
 | Phase shifter, amplitude from its mean at 16 codes | at most 1 dB | 0.344 dB | ss_cold, 75 MHz | schematic |
@@ -85,7 +85,7 @@ The corner figures come from `make check` on commit 32f4d41 (every configuration
 | Logic: codes wrong against the table, unknown bits after reset | 0 | 0, 0 | Icarus | RTL |
 | Logic through the stock flow at 50 MHz: violations, setup and hold slack | 0, at least 0 ns | 0, 11.68 ns, 0.284 ns | slow and fast Liberty, 5 % derate | routed netlist |
 
-The phase-noise estimate has two terms. The core term, from the noise currents of the four integrator outputs, is -104.5 (ff_hot) to -115.9 dBc/Hz (ss_cold). The tuning term, from the noise at vgm times the tuning gain (596 to 844 MHz/V on vgm), is -98.0 to -99.7 dBc/Hz and sets the total. Flicker noise of the core upconverted by the running oscillator is in neither. A DAC on vctrl adds no more than the source's own noise while it stays under 8.2 nV/sqrt(Hz) at 1 MHz (the least over the corners, ss_cold). The regulator rejects supply noise at 1 MHz by 20.6 to 22.3 dB only, so supply ripple near 1 MHz reaches the frequency through vgm at about 60 MHz/V. Static supply pushing at 300 MHz is 0.46 (ff_hot, stepping down from 1.98 V) to 13.1 MHz/V (ss_hot), of which 0.13 to 0.53 MHz/V comes through vgm. Almost all the rest comes through the followers, whose current sources run out of headroom at the top of the swing (R13 in `doc/design_review.rst`, `doc/failures/lobuf_supply_pushing.md`).
+The phase-noise estimate has two terms. The core term, from the noise currents of the four integrator outputs, is -104.5 (ff_hot) to -116.0 dBc/Hz (ss_cold). The tuning term, from the noise at vgm times the tuning gain (591 to 841 MHz/V on vgm), is -98.1 to -99.8 dBc/Hz and sets the total. Flicker noise of the core upconverted by the running oscillator is in neither. A DAC on vctrl adds no more than the source's own noise while it stays under 8.18 nV/sqrt(Hz) at 1 MHz (the least over the corners, ss_cold). The regulator rejects supply noise at 1 MHz by 20.6 to 22.3 dB only, so supply ripple near 1 MHz reaches the frequency through vgm at about 60 MHz/V. Static supply pushing at 300 MHz is 0.37 (ff_hot, stepping down from 1.98 V) to 11.7 MHz/V (ss_hot), of which 0.13 to 0.53 MHz/V comes through vgm. Almost all the rest comes through the followers, whose current sources run out of headroom at the top of the swing (R13 in `doc/design_review.rst`, `doc/failures/lobuf_supply_pushing.md`).
 
 With pd high the source draws 0.57 (tt) to 2.59 uA (ff_hot) of leakage, and vgm wakes within 0.80 us. With pd low and en low the clamp fights the core's inverters, and at the 300 MHz point the source draws 4.8 to 5.1 mA (the same pdown runs), so pd, not en, is the way to idle the source. Below the control range vgm settles down to vctrl 0 V, and at the skewed corners sf and fs the control range is guaranteed from 0.3 V (`doc/datasheet.md`, `make below-range` and `make crossings` on 488545c).
 
@@ -168,34 +168,41 @@ make below-range # the whole source with pd and en low at vctrl 0 to 0.2 V, ever
 
 `bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from any configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
-The times below are from `bash .ci/run` on a clean clone of commit b159e50 with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone runs on 401f0bb (before the power-down mode) and 411e8c5 (before the blocks were drawn). On b159e50 pytest passed 115 tests, every configuration ended SIGNOFF PASS (qosc 25 of 25 rows and 3 of 3 faults), and every figure in `spec/values.csv` of every configuration equalled that of `make check` on 32f4d41, the run whose figures the README and the design review quote. The datasheet is made from the clean-clone run itself. With the leaves extracted finger by finger the qosc configuration took 1724 s (`doc/failures/extracted_leaves_run_time.md`), and merging their fingers brought it back to 691 s.
+The times below are from `bash .ci/run` on a clean clone of commit 4e6ca5c with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone runs on 411e8c5 (before the blocks were drawn) and b159e50 (before the phase shifter). On 4e6ca5c pytest passed 181 tests and every configuration ended SIGNOFF PASS (qosc 25 of 25 rows and 3 of 3 faults, vps 17 of 17 rows and 2 of 2 faults). The phase shifter's configuration added 183 s to the run, within the 5 minutes allowed it. With the leaves extracted finger by finger the qosc configuration took 1724 s (`doc/failures/extracted_leaves_run_time.md`), and merging their fingers brought it back to 691 s.
 
-| Part | 401f0bb | 411e8c5 | b159e50 |
+| Part | 411e8c5 | b159e50 | 4e6ca5c |
 |---|---|---|---|
-| `signoff run signoff/qosc.toml`, spec | 324 s | 424 s | 455 s |
-| `signoff run signoff/qosc.toml`, faults | 212 s | 217 s | 236 s |
-| `signoff run signoff/tio_core.toml` | 22 s | 25 s | 23 s |
-| `signoff run signoff/ldo.toml` | no configuration | no configuration | 9 s |
-| `signoff run signoff/bias.toml` | no configuration | no configuration | 4 s |
-| `signoff run signoff/lobuf.toml` | no configuration | no configuration | 10 s |
-| `signoff run signoff/macro.toml` | no configuration | no configuration | 84 s |
-| whole `.ci/run`, main job included | 610 s | 737 s | 915 s |
+| `signoff run signoff/qosc.toml`, spec | 424 s | 455 s | 423 s |
+| `signoff run signoff/qosc.toml`, faults | 217 s | 236 s | 238 s |
+| `signoff run signoff/tio_core.toml` | 25 s | 23 s | 29 s |
+| `signoff run signoff/ldo.toml` | no configuration | 9 s | 8 s |
+| `signoff run signoff/bias.toml` | no configuration | 4 s | 3 s |
+| `signoff run signoff/lobuf.toml` | no configuration | 10 s | 8 s |
+| `signoff run signoff/macro.toml` | no configuration | 84 s | 77 s |
+| `signoff run signoff/vps.toml`, spec | no configuration | no configuration | 116 s |
+| `signoff run signoff/vps.toml`, faults | no configuration | no configuration | 66 s |
+| whole `.ci/run`, main job included | 737 s | 915 s | 1057 s |
 
-| Bench | Runs | CPU-seconds on 401f0bb | on 411e8c5 | on b159e50 |
+| Bench | Runs | CPU-seconds on 411e8c5 | on b159e50 | on 4e6ca5c |
 |---|---|---|---|---|
-| quad | 50 | 862 | 891 | 1071 |
-| tune | 20 | 530 | 556 | 565 |
-| model | 10 | 603 | 675 | 738 |
-| pnoise | 5 | 366 | 467 | 406 |
-| pdown | 5 | no bench | 406 | 433 |
-| ldo_loop | 10 | 19 | 22 | 23 |
-| tune, faults divider_gain and bank_polarity | 5 each | 114 and 117 | 109 and 111 | 129 and 135 |
-| model, fault divider_gain_model | 5 | 364 | 372 | 374 |
-| core (`tio_core.toml`) | 10 | 101 | 112 | 95 |
-| ldo_light (`ldo.toml`) | 10 | no bench | no bench | 17 |
-| bias_mirror (`bias.toml`) | 5 | no bench | no bench | 2 |
-| lobuf_gain (`lobuf.toml`) | 5 | no bench | no bench | 33 |
-| quad on the macro (`macro.toml`) | 1 | no bench | no bench | 79 |
+| quad | 50 | 891 | 1071 | 1059 |
+| tune | 20 | 556 | 565 | 501 |
+| model | 10 | 675 | 738 | 667 |
+| pnoise | 5 | 467 | 406 | 395 |
+| pdown | 5 | 406 | 433 | 381 |
+| ldo_loop | 10 | 22 | 23 | 26 |
+| tune, faults divider_gain and bank_polarity | 5 each | 109 and 111 | 129 and 135 | 119 and 116 |
+| model, fault divider_gain_model | 5 | 372 | 374 | 386 |
+| core (`tio_core.toml`) | 10 | 112 | 95 | 125 |
+| ldo_light (`ldo.toml`) | 10 | no bench | 17 | 16 |
+| bias_mirror (`bias.toml`) | 5 | no bench | 2 | 1 |
+| lobuf_gain (`lobuf.toml`) | 5 | no bench | 33 | 27 |
+| quad on the macro (`macro.toml`) | 1 | no bench | 79 | 73 |
+| vps, the phase shifter at every corner and frequency (`vps.toml`) | 10 | no bench | no bench | 534 |
+| cosim, the whole circuit with the logic (`vps.toml`) | 1 | no bench | no bench | 76 |
+| flow, the stock OpenROAD flow on one core (`vps.toml`) | 1 | no bench | no bench | 99 |
+| logic and reset (`vps.toml`) | 1 each | no bench | no bench | under 1 each |
+| cosim, fault vps_q_sign_phase | 1 | no bench | no bench | 59 |
 
 ## Layout of the repository
 
