@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from qosc.measure import MeasureError, environment_number, read_wave, tone, wrap_degrees
-from qosc.model_bench import BenchError, ngspice
+from qosc.measure import MeasureError, environment_number, mean, read_wave, tone, wrap_degrees
+from qosc.model_bench import BenchError, ngspice, transistor_header
 from qosc.vps_measure import CODES, STEP_DEG, phase_errors
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,18 +106,11 @@ def transistor_run(folder, table, freq, vdd, drive):
     starts = [FIRST_CODE_S + index * segment for index in range(len(RUN_ORDER))]
     stop = starts[-1] + segment
     step = period / POINTS_PER_CYCLE
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist or not Path(header).is_file() or not Path(netlist).is_file():
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
     ramp = f"(time < {RAMP_S} ? 0.5 * (1 - cos(pi * time / {RAMP_S})) : 1)"
     selects = " ".join([f"isel{k}" for k in range(32)] + [f"qsel{k}" for k in range(32)])
     deck = folder / "transistors.sp"
     deck.write_text(f"""* phase shifter on transistors at {freq / 1e6:g} MHz through {len(RUN_ORDER)} codes
-.include {header}
-.include {netlist}
-.include {ROOT}/benches/mixer_load.spice
-vvdd vdd 0 {vdd}
+{transistor_header(folder)}vvdd vdd 0 {vdd}
 iiref vdd iref_ps 20u
 
 * QUADRATURE DRIVE
@@ -151,18 +144,17 @@ set wr_vecnames
 tran {step:.6g} {stop:.6g} 0 {step:.6g}
 let vps = v(ps_p) - v(ps_n)
 let vi = v(lo_ip) - v(lo_in)
-let vq = v(lo_qp) - v(lo_qn)
 let iin = i(vsense)
 let idd = -i(vvdd)
 let vip = v(lo_ip)
 let vcm = (v(ps_p) + v(ps_n)) / 2
-wrdata transistors.txt vps vi vq vip vcm iin idd
+wrdata transistors.txt vps vi vip vcm iin idd
 .endc
 .end
 """)
     ngspice(deck, folder)
     try:
-        wave = read_wave(folder / "transistors.txt", ("vps", "vi", "vq", "vip", "vcm", "iin", "idd"))
+        wave = read_wave(folder / "transistors.txt", ("vps", "vi", "vip", "vcm", "iin", "idd"))
     except MeasureError as error:
         raise BenchError(str(error))
     if wave["time"][-1] < stop * 0.999:
@@ -193,10 +185,10 @@ def transistor_figures(wave, starts, segment, freq):
         current = tone(wave["time"], wave["iin"], freq, start + SETTLE_S, start + segment)
         measured[code] = {"phase": final[0], "amp": final[1], "ratio": final[2],
                           "cap": (current / vin).imag / (2 * math.pi * freq)}
-    inside = (wave["time"] >= starts[-1] + SETTLE_S) & (wave["time"] <= starts[-1] + segment)
-    drive = abs(tone(wave["time"], wave["vi"], freq, starts[-1] + SETTLE_S, starts[-1] + segment))
-    operating = {"power": float(np.mean(wave["idd"][inside])), "drive": drive,
-                 "vcm": float(np.mean(wave["vcm"][inside]))}
+    window = (starts[-1] + SETTLE_S, starts[-1] + segment)
+    operating = {"power": mean(wave["time"], wave["idd"], *window),
+                 "drive": abs(tone(wave["time"], wave["vi"], freq, *window)),
+                 "vcm": mean(wave["time"], wave["vcm"], *window)}
     return measured, settle_error, operating
 
 
