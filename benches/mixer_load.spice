@@ -40,3 +40,16 @@ r2s cm s2 50
 r2d cm d2 50
 xm2 d2 gate s2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends mixer_pair
+
+* A single-balanced passive mixer of the same two switches, for the benches
+* that measure the phase a mixer applies. The RF tone comes through its own
+* 50 ohm into the common node, and each switch feeds a 1 kOhm IF load at the
+* same 0.45 V, so the IF average is the RF tone times the switches'
+* differential conductance.
+.subckt mixer_if lo_p lo_n rf if_p if_n vss
+vcm cm vss dc 0.45
+xmp if_p lo_p rf vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn if_n lo_n rf vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+rlp if_p cm 1k
+rln if_n cm 1k
+.ends mixer_if

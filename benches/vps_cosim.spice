@@ -42,7 +42,7 @@ xload lo_ip lo_in lo_qp lo_qn 0 mixer_gates
 
 * PHASE SHIFTER
 iirefps vdd iref_ps 20u
-xvps vdd 0 iref_ps lo_ip lo_in lo_qp lo_qn ps_p ps_n i_neg q_neg
+xvps vdd vdd 0 iref_ps 0 lo_ip lo_in lo_qp lo_qn ps_p ps_n i_neg q_neg
 + isel0 isel1 isel2 isel3 isel4 isel5 isel6 isel7 isel8 isel9 isel10 isel11 isel12 isel13 isel14 isel15
 + isel16 isel17 isel18 isel19 isel20 isel21 isel22 isel23 isel24 isel25 isel26 isel27 isel28 isel29 isel30 isel31
 + qsel0 qsel1 qsel2 qsel3 qsel4 qsel5 qsel6 qsel7 qsel8 qsel9 qsel10 qsel11 qsel12 qsel13 qsel14 qsel15

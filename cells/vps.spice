@@ -1,4 +1,4 @@
-.subckt vps vdd vss iref_ps lo_ip lo_in lo_qp lo_qn ps_p ps_n i_neg q_neg
+.subckt vps vdd vdd_d vss iref_ps pd lo_ip lo_in lo_qp lo_qn ps_p ps_n i_neg q_neg
 + isel0 isel1 isel2 isel3 isel4 isel5 isel6 isel7 isel8 isel9 isel10 isel11 isel12 isel13 isel14 isel15
 + isel16 isel17 isel18 isel19 isel20 isel21 isel22 isel23 isel24 isel25 isel26 isel27 isel28 isel29 isel30 isel31
 + qsel0 qsel1 qsel2 qsel3 qsel4 qsel5 qsel6 qsel7 qsel8 qsel9 qsel10 qsel11 qsel12 qsel13 qsel14 qsel15
@@ -17,37 +17,56 @@ xrin g_in vb vss sky130_fd_pr__res_high_po w=0.35 l=45
 xrqp g_qp vb vss sky130_fd_pr__res_high_po w=0.35 l=45
 xrqn g_qn vb vss sky130_fd_pr__res_high_po w=0.35 l=45
 
+* POWER-DOWN LOGIC
+xpdbn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdbp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * GATE BIAS
 * vb is two thirds of vdd, so the pairs' sources keep room for the tails
 * at ss_cold and the drains stay in saturation with the full lo swing at
-* 1.98 V.
-xrb1 vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=30
+* 1.98 V. The divider is cut at its top in power-down, where it would draw
+* 15 to 24 uA, and vb is then held at vss.
+xsvb vbtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdvb vb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb1 vbtop vb vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrb2 vb vb2 vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrb3 vb2 vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * TAIL BIAS
 * The diode is two thirds of a unit tail, so each tail sinks 30 uA. The
-* filter keeps the tails' switching kick off the diode.
-xdiode iref_ps iref_ps vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrvbn iref_ps vbn vss sky130_fd_pr__res_high_po w=0.35 l=10
+* filter keeps the tails' switching kick off the diode. In power-down the pin
+* is opened by a pfet gated by pd, as in the source's bias, and the tails'
+* gate line is held at vss.
+xsiref irefi pd iref_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
+xdiode irefi irefi vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrvbn irefi vbn vss sky130_fd_pr__res_high_po w=0.35 l=10
+xpdvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * SIGN BUFFERS
-xipos i_pos i_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* On vdd_d, the logic's supply, so that a select or sign high at the lower of
+* the two supplies never leaves an inverter's pfet half on.
+xipos i_pos i_neg vdd_d vdd_d sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinpos i_pos i_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xipneg i_negd i_pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xipneg i_negd i_pos vdd_d vdd_d sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinneg i_negd i_pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqpos q_pos q_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqpos q_pos q_neg vdd_d vdd_d sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqnpos q_pos q_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqpneg q_negd q_pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqpneg q_negd q_pos vdd_d vdd_d sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqnneg q_negd q_pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOAD
 * 328 ohm at tt. With about 31 units' gm it gives 1.1 (ff_hot_low_vdd) to
-* 1.8 (ss_cold) from lo to ps, and drops the common mode by 0.3 V.
-xrlp vdd ps_p vss sky130_fd_pr__res_high_po w=5.73 l=4.5
-xrln vdd ps_n vss sky130_fd_pr__res_high_po w=5.73 l=4.5
+* 1.8 (ss_cold) from lo to ps, and drops the common mode by 0.3 V. In
+* power-down a pfet gated by pd cuts each load and identical pulldowns hold
+* ps_p and ps_n low, so the mixer switches on ps are off.
+xslp loadp pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=22.9 ps=28.9
+xsln loadn pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.63 pd=22.9 ps=28.9
+xrlp loadp ps_p vss sky130_fd_pr__res_high_po w=5.73 l=4.5
+xrln loadn ps_n vss sky130_fd_pr__res_high_po w=5.73 l=4.5
+xpdpsp ps_p pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdpsn ps_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 * Estimates until the phase shifter is drawn: the gate lines and outputs
@@ -64,78 +83,78 @@ cwpsp ps_p vss 60f
 cwpsn ps_n vss 60f
 
 * UNITS
-xui0 vdd vss vbn vb g_ip g_in ps_p ps_n isel0 i_pos i_negd vps_unit
-xui1 vdd vss vbn vb g_ip g_in ps_p ps_n isel1 i_pos i_negd vps_unit
-xui2 vdd vss vbn vb g_ip g_in ps_p ps_n isel2 i_pos i_negd vps_unit
-xui3 vdd vss vbn vb g_ip g_in ps_p ps_n isel3 i_pos i_negd vps_unit
-xui4 vdd vss vbn vb g_ip g_in ps_p ps_n isel4 i_pos i_negd vps_unit
-xui5 vdd vss vbn vb g_ip g_in ps_p ps_n isel5 i_pos i_negd vps_unit
-xui6 vdd vss vbn vb g_ip g_in ps_p ps_n isel6 i_pos i_negd vps_unit
-xui7 vdd vss vbn vb g_ip g_in ps_p ps_n isel7 i_pos i_negd vps_unit
-xui8 vdd vss vbn vb g_ip g_in ps_p ps_n isel8 i_pos i_negd vps_unit
-xui9 vdd vss vbn vb g_ip g_in ps_p ps_n isel9 i_pos i_negd vps_unit
-xui10 vdd vss vbn vb g_ip g_in ps_p ps_n isel10 i_pos i_negd vps_unit
-xui11 vdd vss vbn vb g_ip g_in ps_p ps_n isel11 i_pos i_negd vps_unit
-xui12 vdd vss vbn vb g_ip g_in ps_p ps_n isel12 i_pos i_negd vps_unit
-xui13 vdd vss vbn vb g_ip g_in ps_p ps_n isel13 i_pos i_negd vps_unit
-xui14 vdd vss vbn vb g_ip g_in ps_p ps_n isel14 i_pos i_negd vps_unit
-xui15 vdd vss vbn vb g_ip g_in ps_p ps_n isel15 i_pos i_negd vps_unit
-xui16 vdd vss vbn vb g_ip g_in ps_p ps_n isel16 i_pos i_negd vps_unit
-xui17 vdd vss vbn vb g_ip g_in ps_p ps_n isel17 i_pos i_negd vps_unit
-xui18 vdd vss vbn vb g_ip g_in ps_p ps_n isel18 i_pos i_negd vps_unit
-xui19 vdd vss vbn vb g_ip g_in ps_p ps_n isel19 i_pos i_negd vps_unit
-xui20 vdd vss vbn vb g_ip g_in ps_p ps_n isel20 i_pos i_negd vps_unit
-xui21 vdd vss vbn vb g_ip g_in ps_p ps_n isel21 i_pos i_negd vps_unit
-xui22 vdd vss vbn vb g_ip g_in ps_p ps_n isel22 i_pos i_negd vps_unit
-xui23 vdd vss vbn vb g_ip g_in ps_p ps_n isel23 i_pos i_negd vps_unit
-xui24 vdd vss vbn vb g_ip g_in ps_p ps_n isel24 i_pos i_negd vps_unit
-xui25 vdd vss vbn vb g_ip g_in ps_p ps_n isel25 i_pos i_negd vps_unit
-xui26 vdd vss vbn vb g_ip g_in ps_p ps_n isel26 i_pos i_negd vps_unit
-xui27 vdd vss vbn vb g_ip g_in ps_p ps_n isel27 i_pos i_negd vps_unit
-xui28 vdd vss vbn vb g_ip g_in ps_p ps_n isel28 i_pos i_negd vps_unit
-xui29 vdd vss vbn vb g_ip g_in ps_p ps_n isel29 i_pos i_negd vps_unit
-xui30 vdd vss vbn vb g_ip g_in ps_p ps_n isel30 i_pos i_negd vps_unit
-xui31 vdd vss vbn vb g_ip g_in ps_p ps_n isel31 i_pos i_negd vps_unit
-xuq0 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel0 q_pos q_negd vps_unit
-xuq1 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel1 q_pos q_negd vps_unit
-xuq2 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel2 q_pos q_negd vps_unit
-xuq3 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel3 q_pos q_negd vps_unit
-xuq4 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel4 q_pos q_negd vps_unit
-xuq5 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel5 q_pos q_negd vps_unit
-xuq6 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel6 q_pos q_negd vps_unit
-xuq7 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel7 q_pos q_negd vps_unit
-xuq8 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel8 q_pos q_negd vps_unit
-xuq9 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel9 q_pos q_negd vps_unit
-xuq10 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel10 q_pos q_negd vps_unit
-xuq11 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel11 q_pos q_negd vps_unit
-xuq12 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel12 q_pos q_negd vps_unit
-xuq13 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel13 q_pos q_negd vps_unit
-xuq14 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel14 q_pos q_negd vps_unit
-xuq15 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel15 q_pos q_negd vps_unit
-xuq16 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel16 q_pos q_negd vps_unit
-xuq17 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel17 q_pos q_negd vps_unit
-xuq18 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel18 q_pos q_negd vps_unit
-xuq19 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel19 q_pos q_negd vps_unit
-xuq20 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel20 q_pos q_negd vps_unit
-xuq21 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel21 q_pos q_negd vps_unit
-xuq22 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel22 q_pos q_negd vps_unit
-xuq23 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel23 q_pos q_negd vps_unit
-xuq24 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel24 q_pos q_negd vps_unit
-xuq25 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel25 q_pos q_negd vps_unit
-xuq26 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel26 q_pos q_negd vps_unit
-xuq27 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel27 q_pos q_negd vps_unit
-xuq28 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel28 q_pos q_negd vps_unit
-xuq29 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel29 q_pos q_negd vps_unit
-xuq30 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel30 q_pos q_negd vps_unit
-xuq31 vdd vss vbn vb g_qp g_qn ps_p ps_n qsel31 q_pos q_negd vps_unit
+xui0 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel0 i_pos i_negd vps_unit
+xui1 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel1 i_pos i_negd vps_unit
+xui2 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel2 i_pos i_negd vps_unit
+xui3 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel3 i_pos i_negd vps_unit
+xui4 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel4 i_pos i_negd vps_unit
+xui5 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel5 i_pos i_negd vps_unit
+xui6 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel6 i_pos i_negd vps_unit
+xui7 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel7 i_pos i_negd vps_unit
+xui8 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel8 i_pos i_negd vps_unit
+xui9 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel9 i_pos i_negd vps_unit
+xui10 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel10 i_pos i_negd vps_unit
+xui11 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel11 i_pos i_negd vps_unit
+xui12 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel12 i_pos i_negd vps_unit
+xui13 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel13 i_pos i_negd vps_unit
+xui14 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel14 i_pos i_negd vps_unit
+xui15 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel15 i_pos i_negd vps_unit
+xui16 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel16 i_pos i_negd vps_unit
+xui17 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel17 i_pos i_negd vps_unit
+xui18 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel18 i_pos i_negd vps_unit
+xui19 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel19 i_pos i_negd vps_unit
+xui20 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel20 i_pos i_negd vps_unit
+xui21 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel21 i_pos i_negd vps_unit
+xui22 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel22 i_pos i_negd vps_unit
+xui23 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel23 i_pos i_negd vps_unit
+xui24 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel24 i_pos i_negd vps_unit
+xui25 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel25 i_pos i_negd vps_unit
+xui26 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel26 i_pos i_negd vps_unit
+xui27 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel27 i_pos i_negd vps_unit
+xui28 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel28 i_pos i_negd vps_unit
+xui29 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel29 i_pos i_negd vps_unit
+xui30 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel30 i_pos i_negd vps_unit
+xui31 vdd_d vss vbn vb g_ip g_in ps_p ps_n isel31 i_pos i_negd vps_unit
+xuq0 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel0 q_pos q_negd vps_unit
+xuq1 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel1 q_pos q_negd vps_unit
+xuq2 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel2 q_pos q_negd vps_unit
+xuq3 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel3 q_pos q_negd vps_unit
+xuq4 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel4 q_pos q_negd vps_unit
+xuq5 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel5 q_pos q_negd vps_unit
+xuq6 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel6 q_pos q_negd vps_unit
+xuq7 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel7 q_pos q_negd vps_unit
+xuq8 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel8 q_pos q_negd vps_unit
+xuq9 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel9 q_pos q_negd vps_unit
+xuq10 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel10 q_pos q_negd vps_unit
+xuq11 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel11 q_pos q_negd vps_unit
+xuq12 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel12 q_pos q_negd vps_unit
+xuq13 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel13 q_pos q_negd vps_unit
+xuq14 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel14 q_pos q_negd vps_unit
+xuq15 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel15 q_pos q_negd vps_unit
+xuq16 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel16 q_pos q_negd vps_unit
+xuq17 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel17 q_pos q_negd vps_unit
+xuq18 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel18 q_pos q_negd vps_unit
+xuq19 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel19 q_pos q_negd vps_unit
+xuq20 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel20 q_pos q_negd vps_unit
+xuq21 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel21 q_pos q_negd vps_unit
+xuq22 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel22 q_pos q_negd vps_unit
+xuq23 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel23 q_pos q_negd vps_unit
+xuq24 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel24 q_pos q_negd vps_unit
+xuq25 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel25 q_pos q_negd vps_unit
+xuq26 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel26 q_pos q_negd vps_unit
+xuq27 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel27 q_pos q_negd vps_unit
+xuq28 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel28 q_pos q_negd vps_unit
+xuq29 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel29 q_pos q_negd vps_unit
+xuq30 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel30 q_pos q_negd vps_unit
+xuq31 vdd_d vss vbn vb g_qp g_qn ps_p ps_n qsel31 q_pos q_negd vps_unit
 
 .ends vps
 
 * Unit cell: one tail steered to the direct, crossed or null pair.
-.subckt vps_unit vdd vss vbn vb g_p g_n ps_p ps_n sel pos neg
+.subckt vps_unit vdd_d vss vbn vb g_p g_n ps_p ps_n sel pos neg
 
 * SELECT
-xpsel selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpsel selb sel vdd_d vdd_d sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnsel selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL

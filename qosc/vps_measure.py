@@ -13,6 +13,7 @@ STEP_DEG = 5.625
 CODES = 64
 SETTLE_S = 20e-9
 END_TOLERANCE_S = 1e-12
+MIN_IF_V = 1e-5
 
 
 # FILES
@@ -101,6 +102,25 @@ def code_window(t, vi, vps, cycles, start, stop, max_freq_drift_pct=0.2, max_amp
         "amp_ps": abs(tone_ps),
         "phase_deg": math.degrees(np.angle(tone_i / tone_ps)) % 360.0,
     }
+
+
+# PHASE THROUGH THE MIXER
+
+def mixer_phase(t, if_i, if_q, t0, t1):
+    """Lag of the LO behind the RF tone as a passive mixer applies it, and the IF magnitude.
+
+    if_i and if_q are the IF outputs of two mixers on the same LO, fed with RF
+    tones at the LO frequency that lie in phase with I and 90 deg behind it.
+    Their averages over whole cycles are cos and sin of the lag.
+    """
+    if not t1 > t0:
+        raise MeasureError(f"empty window from {t0:g} to {t1:g} s")
+    average_i = mean(t, if_i, t0, t1)
+    average_q = mean(t, if_q, t0, t1)
+    magnitude = math.hypot(average_i, average_q)
+    if not magnitude > MIN_IF_V:
+        raise MeasureError(f"no IF between {t0:.4g} and {t1:.4g} s: {1e6 * magnitude:.3g} uV")
+    return math.degrees(math.atan2(average_q, average_i)) % 360.0, magnitude
 
 
 # ALL CODES

@@ -142,12 +142,20 @@ def test_transistor_figures_settling_and_capacitance():
     wave = {"time": time, "vi": sine(time, 0.15, 0.0), "vps": 0.2 * np.sin(2 * np.pi * FREQ * time - np.radians(lag)),
             "vip": vip, "iin": capacitance * np.gradient(vip, time), "idd": np.full_like(time, 2e-3),
             "vcm": np.full_like(time, 1.5)}
-    measured, settle_error, operating = transistor_figures(wave, starts, segment, FREQ)
+    # the mixers' IF: cos and sin of the lag, with LO feedthrough at twice the frequency
+    ripple = 0.01 * np.sin(4 * np.pi * FREQ * time)
+    wave["ifi"] = 0.02 * np.cos(np.radians(lag)) + ripple
+    wave["ifq"] = 0.02 * np.sin(np.radians(lag)) + ripple
+    measured, settle_error, operating = transistor_figures(wave, list(range(codes)), starts, segment, FREQ)
     # the mean of what is left of the step over the first and the last cycle
     period = 1 / FREQ
     left = [10 * 8e-9 / period * (math.exp(-a / 8e-9) - math.exp(-(a + period) / 8e-9))
             for a in (settle, segment - period)]
     assert settle_error == pytest.approx(left[0] - left[1], rel=0.05)
     assert all(value["cap"] == pytest.approx(capacitance, rel=0.01) for value in measured.values())
+    # the last code's mean lag over its window, 150 deg less what is left of its step, for both measures
+    remaining = 10 * 8e-9 / (segment - settle) * (math.exp(-settle / 8e-9) - math.exp(-segment / 8e-9))
+    assert measured[codes - 1]["mixer"] == pytest.approx(150 - remaining, abs=0.05)
+    assert measured[codes - 1]["phase"] == pytest.approx(150 - remaining, abs=0.05)
     assert operating["power"] == pytest.approx(2e-3)
     assert operating["drive"] == pytest.approx(0.15, rel=1e-3)

@@ -9,7 +9,7 @@ import pytest
 import make_cases
 from conftest import ROOT
 from qosc.measure import MeasureError
-from qosc.vps_measure import cosim_figures, read_schedule
+from qosc.vps_measure import cosim_figures, mixer_phase, read_schedule
 from test_measure import assert_refused, parse_figures, replace_field, truncate_mid_line
 
 CODES = [code for code, _ in make_cases.COSIM_LOADS]
@@ -223,3 +223,42 @@ def test_cli_refuses_missing_files_and_options(write_cosim, tmp_path):
     assert_refused(run_cli(folder, "--cycles", "11"))
     (folder / "schedule.txt").write_text("load 5 1.7E-07\n")
     assert_refused(run_cli(folder))
+
+
+# PHASE THROUGH THE MIXER
+
+MIXER_FREQ = 300e6
+
+
+def mixer_ifs(lag_deg, cycles=4, points=200):
+    """IF of two mixers whose conductance follows an LO lagging I by lag_deg, with RF in phase with I and 90 deg behind it."""
+    time = np.arange(cycles * points + 1) / (MIXER_FREQ * points)
+    omega = 2 * np.pi * MIXER_FREQ * time
+    conductance = np.sin(omega - np.radians(lag_deg)) + 0.3 * np.sin(3 * (omega - np.radians(lag_deg)))
+    return time, conductance * np.sin(omega), conductance * -np.cos(omega)
+
+
+@pytest.mark.parametrize("lag_deg", [0.0, 30.0, 87.0, 90.0, 200.0, 333.0])
+def test_mixer_phase_known_lags(lag_deg):
+    time, if_i, if_q = mixer_ifs(lag_deg)
+    lag, magnitude = mixer_phase(time, if_i, if_q, time[0], time[-1])
+    assert (lag - lag_deg + 180) % 360 - 180 == pytest.approx(0, abs=1e-3)
+    assert magnitude == pytest.approx(0.5, rel=1e-3)
+
+
+def test_mixer_phase_flips_with_the_tones():
+    # I and Q tones exchanged: the mixer then reads 90 deg less the lag
+    time, if_i, if_q = mixer_ifs(30.0)
+    lag, _ = mixer_phase(time, if_q, if_i, time[0], time[-1])
+    assert lag == pytest.approx(60.0, abs=1e-3)
+    time, if_i, if_q = mixer_ifs(-30.0)
+    lag, _ = mixer_phase(time, if_i, if_q, time[0], time[-1])
+    assert lag == pytest.approx(330.0, abs=1e-3)
+
+
+def test_mixer_phase_refuses_no_if_and_empty_window():
+    time, if_i, if_q = mixer_ifs(30.0)
+    with pytest.raises(MeasureError, match="no IF"):
+        mixer_phase(time, 0 * if_i, 0 * if_q, time[0], time[-1])
+    with pytest.raises(MeasureError, match="empty window"):
+        mixer_phase(time, if_i, if_q, time[-1], time[0])
