@@ -11,7 +11,10 @@
 // one unit at the frequency of the fit, both per axis and per sign, because
 // the direct and crossed pairs are separate devices. tau > 0 is a lead. The
 // fit is made at one input amplitude and one frequency, from transistor runs
-// of the phase shifter at the same corner with one axis selected.
+// of the phase shifter at the same corner with one axis selected. The
+// limiter after the sum enters g as its gain at that amplitude, so the
+// model's amplitude over the codes carries the sum's ripple, which the
+// limiter flattens in the circuit.
 
 module vps_model(ip, in, qp, qn, ps_p, ps_n);
     inout ip, in, qp, qn, ps_p, ps_n;
