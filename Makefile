@@ -131,12 +131,17 @@ below-range: merged
 # RECORDS TOO LONG FOR CI
 # Each writes a committed record under doc/records, failures included; the
 # record is written even when a sample misses its row, and the exit status is kept.
+
+# Quadrature at the centre and both ends of each range (quad's band_end -1, 0
+# and 1), with the same seeds at every frequency. The commit is read before
+# the runs, which take hours, so that a later commit is not named.
 MISMATCH_OUT ?= build/mismatch
 MISMATCH_JOBS ?= 3
 mismatch: merged
 	status=0; \
-	signoff sim signoff/qosc.toml quad --corner tt --samples 100 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) > $(MISMATCH_OUT).log 2>&1 || status=$$?; \
-	$(PYTHON) -m qosc.records mismatch $(MISMATCH_OUT)/spec/values.csv --command "make mismatch" > $(MISMATCH_OUT).csv && \
+	commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo +changes); \
+	signoff sim signoff/qosc.toml quad --corner tt --samples 100 --at band_end=-1,0,1 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) > $(MISMATCH_OUT).log 2>&1 || status=$$?; \
+	$(PYTHON) -m qosc.records mismatch $(MISMATCH_OUT)/spec/values.csv --command "make mismatch" --commit $$commit > $(MISMATCH_OUT).csv && \
 	mv $(MISMATCH_OUT).csv doc/records/mismatch.csv; \
 	tail -n 3 $(MISMATCH_OUT).log; exit $$status
 

@@ -1,11 +1,22 @@
-* quad: whole source tuned to 75 MHz (hi = 0) or 300 MHz (hi = 1), quadrature measured
+* quad: whole source tuned to 75 MHz (hi = 0) or 300 MHz (hi = 1), or to a band end, quadrature measured
 .include $ROOT/cells/qosc.spice
 .include $ROOT/benches/mixer_load.spice
 
 * TARGET AND FIRST GUESS
-.param ftarget = {hi > 0.5 ? 300e6 : 75e6}
+* band_end -1 and 1 move the target to the bottom and top of the range (50
+* and 100 MHz, 200 and 400 MHz), and 0 keeps it at the centre.
+.param band_end = 0
+.param ftarget = {(hi > 0.5 ? 300e6 : 75e6) * (1 + band_end / 3)}
 .csparam ftarget = {ftarget}
 .include $ROOT/benches/start_points.spice
+
+* A band end starts from the corner's centre point moved by the step that
+* tt takes there (quad runs at tt, 50, 100, 200 and 400 MHz).
+.param vbottom_tt = {hi > 0.5 ? 0.4448 : 0.4159}
+.param vtop_tt = {hi > 0.5 ? 0.5758 : 0.517}
+.param vband_step = {band_end < -0.5 ? vbottom_tt - vstart_tt : (band_end > 0.5 ? vtop_tt - vstart_tt : 0)}
+bguess vguess 0 v={v(vstart) + vband_step}
+rguess vguess 0 1meg
 
 * SUPPLIES AND PINS
 vvdd vdd 0 {vdd}
@@ -29,7 +40,7 @@ set wr_vecnames
 * plot is dropped, so that the start point lives in the constant plot that
 * every search step keeps.
 op
-let start = v(vstart)
+let start = v(vguess)
 let celsius = v(tsense)
 set start = "$&start"
 set celsius = "$&celsius"

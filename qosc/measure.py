@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 QUAD_TARGET_MHZ = {0: 75.0, 1: 300.0}
+BAND_END_SCALE = {-1.0: 2 / 3, 0.0: 1.0, 1.0: 4 / 3}     # bottom, centre and top of each range
 MIN_ROWS = 10
 MIN_AMPLITUDE_V = 1e-3
 STARTUP_FRACTION = 0.9
@@ -311,7 +312,10 @@ def quad_target_mhz():
     hi = environment_number("SIGNOFF_HI")
     if hi not in (0.0, 1.0):
         raise MeasureError(f"SIGNOFF_HI must be 0 or 1, not {os.environ['SIGNOFF_HI']}")
-    return QUAD_TARGET_MHZ[int(hi)]
+    band_end = environment_number("SIGNOFF_BAND_END") if "SIGNOFF_BAND_END" in os.environ else 0.0
+    if band_end not in BAND_END_SCALE:
+        raise MeasureError(f"SIGNOFF_BAND_END must be -1, 0 or 1, not {os.environ['SIGNOFF_BAND_END']}")
+    return QUAD_TARGET_MHZ[int(hi)] * BAND_END_SCALE[band_end]
 
 
 def figures(bench, folder, cycles, max_freq_drift_pct, max_amp_drift_pct):
