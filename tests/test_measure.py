@@ -9,7 +9,7 @@ import pytest
 
 import make_cases
 from conftest import ROOT
-from qosc.measure import (MeasureError, cycle_window, drift, figures, quadrature, read_enable,
+from qosc.measure import (MeasureError, cycle_window, drift, figures, quad_target_mhz, quadrature, read_enable,
                           read_wave, startup_cycles, tone)
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -116,6 +116,27 @@ def test_frequency_error_against_range_target(write_case, monkeypatch, hi, error
     out = figures("quad", write_case("quad_300"), 20, 0.2, 1.0)
     assert out["freq_mhz"] == pytest.approx(300.0, rel=1e-5)
     assert out["freq_err_pct"] == pytest.approx(error, abs=1e-3)
+
+
+@pytest.mark.parametrize("hi, band_end, target", [
+    ("0", "-1", 50.0), ("0", "0", 75.0), ("0", "1.0", 100.0), ("1", "-1.0", 200.0), ("1", "1", 400.0)])
+def test_band_end_targets(monkeypatch, hi, band_end, target):
+    monkeypatch.setenv("SIGNOFF_HI", hi)
+    monkeypatch.setenv("SIGNOFF_BAND_END", band_end)
+    assert quad_target_mhz() == pytest.approx(target, rel=1e-12)
+
+
+def test_frequency_error_against_band_end(write_case, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HI", "1")
+    monkeypatch.setenv("SIGNOFF_BAND_END", "1.0")
+    out = figures("quad", write_case("quad_300"), 20, 0.2, 1.0)
+    assert out["freq_err_pct"] == pytest.approx(25.0, abs=1e-3)
+
+
+def test_band_end_defaults_to_the_centre(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HI", "1")
+    monkeypatch.delenv("SIGNOFF_BAND_END", raising=False)
+    assert quad_target_mhz() == 300.0
 
 
 # START-UP, SUPPLY AND POWER
@@ -351,6 +372,8 @@ def test_cli_refuses_missing_column_for_tune(write_case):
     ("quad", {}),
     ("quad", {"SIGNOFF_HI": "2"}),
     ("quad", {"SIGNOFF_HI": "high"}),
+    ("quad", {"SIGNOFF_HI": "0", "SIGNOFF_BAND_END": "2"}),
+    ("quad", {"SIGNOFF_HI": "1", "SIGNOFF_BAND_END": "top"}),
     ("tune", {}),
     ("tune", {"SIGNOFF_VDD": "nan"}),
 ])
