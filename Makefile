@@ -102,8 +102,8 @@ review:
 
 # Corners beyond the locked five, from review/crossings.toml: tune at both ends
 # of both ranges (core and buffers), ldo_loop at both ends (regulator and bias),
-# and pnoise at the skewed corners. Every bench runs even when one before it
-# fails, and the status is kept.
+# and pnoise and pdown at the skewed corners. Every bench runs even when one
+# before it fails, and the status is kept.
 CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ss_cold_high_vdd,ff_hot_rc_high,ff_hot_low_vdd_rc_high,ff_cold_low_vdd
 SKEWED := sf_hot,sf_cold,fs_hot,fs_cold
 CROSSINGS_OUT ?= build/crossings
@@ -113,6 +113,7 @@ crossings: merged model
 	signoff sim review/crossings.toml tune --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/tune -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/ldo_loop -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/crossings.toml pnoise --corner $(SKEWED) --out $(CROSSINGS_OUT)/pnoise -j $(CROSSINGS_JOBS) || status=1; \
+	signoff sim review/crossings.toml pdown --corner $(SKEWED) --out $(CROSSINGS_OUT)/pdown -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/vps_crossings.toml vps --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/vps -j $(CROSSINGS_JOBS) || status=1; \
 	exit $$status
 

@@ -62,7 +62,23 @@ def test_misuse_restarts_from_pd_and_has_no_en_low_current(write_power_down):
     assert out["mode_freq_err_pct"] == pytest.approx(0.2, abs=0.01)
 
 
+def test_slow_source_in_a_stretched_sequence(write_power_down):
+    # sf, -40 C runs near 206 MHz from the typical start point
+    folder = write_power_down(freq=206e6, stretch=300 / 206, restart_freq=1.002, pd_current=0.35e-6)
+    out = measure(folder)
+    assert out["freq_mhz"] == pytest.approx(206.0, rel=1e-4)
+    assert out["pd_current_ua"] == pytest.approx(0.35, rel=1e-6)
+    assert out["wake_time_us"] == pytest.approx(0.1 * math.log(100), rel=5e-3)
+    assert out["mode_freq_err_pct"] == pytest.approx(0.2, abs=0.01)
+    assert read_events(folder / "events.txt")["pd_rise"] == pytest.approx(0.30005e-6 + 0.13e-6 * (300 / 206 - 1))
+
+
 # REFUSALS
+
+def test_refuses_a_slow_source_in_the_300_mhz_sequence(write_power_down):
+    with pytest.raises(MeasureError, match="rising crossings of I after enable, 32 needed for 30 cycles"):
+        measure(write_power_down(freq=206e6))
+
 
 def test_refuses_vgm_that_has_not_woken(write_power_down):
     with pytest.raises(MeasureError, match="not settled"):

@@ -46,10 +46,15 @@ POWER_DOWN_EVENTS = dict(enable=20.05e-9, pd_rise=0.30005e-6, en_fall=0.50005e-6
 
 def power_down(freq=300e6, amp=0.4, restart_freq=1.0, restart_amp_i=1.0, restart_amp_q=1.0,
                vgm=1.0, wake_tau=0.1e-6, run_current=4e-3, pd_current=0.5e-6, en_low_current=5e-3,
-               misuse=False, points=60, seed=5):
-    """Fresh start, power-down, wake and restart, as the pdown bench records them."""
-    events = dict(POWER_DOWN_EVENTS)
-    t_end = events["en_rise"] + 0.15e-6 + 36 / freq
+               misuse=False, points=60, seed=5, stretch=1.0):
+    """Fresh start, power-down, wake and restart, as the pdown bench records them.
+
+    stretch lengthens both oscillating stretches as the bench does for a source
+    below 300 MHz, and moves every later event by as much.
+    """
+    shift = 0.13e-6 * (stretch - 1.0)
+    events = {name: time + (shift if name != "enable" else 0.0) for name, time in POWER_DOWN_EVENTS.items()}
+    t_end = events["en_rise"] + 0.15e-6 + 36 * stretch / 300e6
     t = time_axis(t_end, 1 / (freq * points), seed)
     restart = events["pd_fall"] if misuse else events["en_rise"]
 
