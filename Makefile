@@ -135,7 +135,8 @@ below-range: merged
 
 # Quadrature at the centre and both ends of each range (quad's band_end -1, 0
 # and 1), with the same seeds at every frequency. The commit is read before
-# the runs, which take hours, so that a later commit is not named.
+# the runs, which take about an hour, so that work committed meanwhile is not
+# named.
 MISMATCH_OUT ?= build/mismatch
 MISMATCH_JOBS ?= 3
 mismatch: merged

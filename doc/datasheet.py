@@ -26,7 +26,7 @@ CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_hot": "tab:red",
            "ff_hot_low_vdd": "tab:orange"}
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-MISMATCH_COLUMNS = ["row", "range", "corner", "sample", "value", "unit", "source"]
+MISMATCH_COLUMNS = ["row", "range", "freq_mhz", "corner", "sample", "value", "unit", "source"]
 SWEEP_COLUMNS = ["corner", "range", "vctrl_v", "vgm_v", "freq_mhz", "kvco_mhz_per_v", "source"]
 TABLE_COLUMNS = ["Row", "Limit", "Unit", "Min", "Typical (tt)", "Max", "Worst at", "Status", "Source", "Run"]
 NOISE_FIGURES = [
@@ -398,25 +398,67 @@ def mismatch_summary(record, limits):
         if row["range"] not in RANGES.values():
             raise DatasheetError(f"{shown(record['path'])}:{line}: unknown range {row['range']!r}")
         try:
-            sample, value = int(row["sample"]), number(row["value"])
+            sample, value, freq = int(row["sample"]), number(row["value"]), number(row["freq_mhz"])
         except ValueError:
             raise DatasheetError(f"{shown(record['path'])}:{line}: unparsed line {','.join(row.values())!r}")
-        groups.setdefault((row["row"], row["range"]), []).append({**row, "sample": sample, "value": value})
+        groups.setdefault((row["row"], row["range"], freq), []).append({**row, "sample": sample, "value": value})
+
+    def order(item):
+        name, range_name, freq = item[0]
+        return list(limits).index(name), range_name != "low", freq
 
     summaries = []
-    for (name, range_name), rows in sorted(groups.items(), key=lambda item: (list(limits).index(item[0][0]), item[0][1] != "low")):
+    for (name, range_name, freq), rows in sorted(groups.items(), key=order):
         spec = limits[name]
         values = [row["value"] for row in rows]
         worst = min(rows, key=lambda row: margin(spec, row["value"]))
         numbers = {row["sample"] for row in rows}
         summaries.append({
-            "row": name, "range": range_name, "unit": rows[0]["unit"], "count": len(rows),
+            "row": name, "range": range_name, "freq": freq, "unit": rows[0]["unit"], "count": len(rows),
             "worst": worst["value"], "worst_sample": worst["sample"], "mean": statistics.fmean(values),
             "sigma": statistics.stdev(values) if len(values) > 1 else float("nan"),
             "missed": sum(margin(spec, value) < 0 for value in values), "limit": limit_text(spec),
             "gaps": sorted(set(range(1, max(numbers) + 1)) - numbers),
             "sources": sorted({row["source"] for row in rows}), "values": values})
     return summaries
+
+
+def band_worst(summaries, limits):
+    """Each row's worst sample over every frequency of the mismatch record."""
+    worst = []
+    for name in limits:
+        groups = [summary for summary in summaries if summary["row"] == name]
+        if not groups:
+            continue
+        spec = limits[name]
+        group = min(groups, key=lambda summary: margin(spec, summary["worst"]))
+        values = [value for summary in groups for value in summary["values"]]
+        worst.append({
+            "row": name, "unit": group["unit"], "worst": group["worst"], "freq": group["freq"],
+            "range": group["range"], "sample": group["worst_sample"], "min": min(values), "max": max(values),
+            "mean": statistics.fmean(values), "count": len(values),
+            "counts": sorted({summary["count"] for summary in groups}),
+            "freqs": sorted({summary["freq"] for summary in groups}),
+            "missed": sum(summary["missed"] for summary in groups),
+            "met": margin(spec, group["worst"]) >= 0, "limit": limit_text(spec),
+            "sources": sorted({source for summary in groups for source in summary["sources"]})})
+    return worst
+
+
+def band_rows(record, worst):
+    """Lines of the characteristics table for the worst over both bands."""
+    lines = []
+    for item in worst:
+        label = "phase error" if item["row"] == "phase_error" else "amplitude imbalance"
+        counts = " or ".join(str(count) for count in item["counts"])
+        status = "met" if item["met"] else f"unmet, {item['missed']} of {item['count']} samples past the limit"
+        lines.append([
+            f"Quadrature {label} over both bands at {spoken(fmt(freq) for freq in item['freqs'])} MHz, worst of "
+            f"{counts} mismatch samples at each frequency at typical (`{item['row']}` in the mismatch record)",
+            item["limit"], item["unit"], fmt(item["min"]), f"{fmt(item['mean'])}, mean of {item['count']} samples",
+            fmt(item["max"]), f"tt {fmt(item['freq'])} MHz sample {item['sample']}", status, ", ".join(item["sources"]),
+            f"`{record['command']}` on {record['commit']}"])
+    return lines
 
 
 def sweep_summary(record):
@@ -614,9 +656,12 @@ def histogram_plot(path, summaries, limit):
     groups = [summary for summary in summaries if summary["row"] == "phase_error"]
     top = max(max(max(summary["values"]) for summary in groups), limit) * 1.05
     bins = [top * index / 30 for index in range(31)]
-    for summary, colour in zip(groups, ("tab:blue", "tab:red")):
-        axis.hist(summary["values"], bins=bins, histtype="step", linewidth=1.4, color=colour,
-                  label=f"{summary['range']} range, {summary['count']} samples")
+    colours = {"low": plt.cm.Blues, "high": plt.cm.Reds}
+    for summary in groups:
+        same = [other["freq"] for other in groups if other["range"] == summary["range"]]
+        shade = 0.45 + 0.5 * same.index(summary["freq"]) / max(len(same) - 1, 1)
+        axis.hist(summary["values"], bins=bins, histtype="step", linewidth=1.4, color=colours[summary["range"]](shade),
+                  label=f"{fmt(summary['freq'])} MHz, {summary['count']} samples")
     axis.axvline(limit, color="black", linestyle=":", linewidth=1.0, label=f"limit {fmt(limit)} deg")
     axis.set_xlabel("phase error (deg)")
     axis.set_ylabel("samples")
@@ -1005,6 +1050,13 @@ def build(args):
     mismatch_rows = mismatch_summary(mismatch, limits)
     if not any(summary["row"] == "phase_error" for summary in mismatch_rows):
         raise DatasheetError(f"{shown(args.mismatch)}: no phase_error rows")
+    mismatch_worst = band_worst(mismatch_rows, limits)
+
+    # the worst over both bands stands under the locked quadrature rows
+    after = max((index for index, line in enumerate(tables["specification"])
+                 if any(f"(`{item['row']}`)" in line[0] for item in mismatch_worst)),
+                default=len(tables["specification"]) - 1)
+    tables["specification"][after + 1:after + 1] = band_rows(mismatch, mismatch_worst)
     sweep_rows = sweep_summary(sweeps)
     wave_path = runs["qosc"] / "spec/model/tt_hi_1/transistor_wave.txt"
     if not wave_path.is_file():
@@ -1038,15 +1090,15 @@ def build(args):
     loop_plot(plots / "regulator_loop.png", loops)
     vps_plot(plots / "vps_codes.png", phase["tt"])
 
-    document = compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pin_table,
+    document = compose(runs, infos, tables, mismatch, mismatch_rows, mismatch_worst, sweeps, sweep_rows, pin_table,
                        conditions(qosc, pins, load), bands, os.path.relpath(layout, out.resolve()), noise,
                        power_down, drawn_rows, (os.path.relpath(macro_png, out.resolve()), macro_size), phase)
     (out / "datasheet.md").write_text(document)
     return out / "datasheet.md"
 
 
-def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pin_table, condition_rows, bands,
-            layout, noise, power_down, drawn_rows, macro, phase):
+def compose(runs, infos, tables, mismatch, mismatch_rows, mismatch_worst, sweeps, sweep_rows, pin_table,
+            condition_rows, bands, layout, noise, power_down, drawn_rows, macro, phase):
     low, high = bands["low"], bands["high"]
     text = [
         "# coupledint-iq datasheet",
@@ -1109,7 +1161,7 @@ def compose(runs, infos, tables, mismatch, mismatch_rows, sweeps, sweep_rows, pi
     ]
     text += tuning_section(sweeps, sweep_rows, bands)
     text += startup_section(runs)
-    text += mismatch_section(mismatch, mismatch_rows)
+    text += mismatch_section(mismatch, mismatch_rows, mismatch_worst)
     text += loop_section(runs)
     text += noise_section(runs, noise)
     text += power_down_section(runs, power_down)
@@ -1348,27 +1400,32 @@ def startup_section(runs):
     ]
 
 
-def mismatch_section(record, summaries):
+def mismatch_section(record, summaries, worst):
     rows = []
     for summary in summaries:
         notes = []
         if summary["gaps"]:
             notes.append(f"no value for sample {', '.join(str(sample) for sample in summary['gaps'])}")
-        rows.append([summary["row"], summary["range"], summary["count"], f"{fmt(summary['worst'])} "
-                     f"(sample {summary['worst_sample']})", fmt(summary["mean"]), fmt(summary["sigma"]),
-                     summary["unit"], summary["limit"], summary["missed"], ", ".join(summary["sources"]),
-                     ", ".join(notes) or "none"])
-    misses = [f"{summary['missed']} of {summary['count']} samples of {summary['row']} in the {summary['range']} range"
+        rows.append([summary["row"], summary["range"], fmt(summary["freq"]), summary["count"],
+                     f"{fmt(summary['worst'])} (sample {summary['worst_sample']})", fmt(summary["mean"]),
+                     fmt(summary["sigma"]), summary["unit"], summary["limit"], summary["missed"],
+                     ", ".join(summary["sources"]), ", ".join(notes) or "none"])
+    misses = [f"{summary['missed']} of {summary['count']} samples of {summary['row']} at {fmt(summary['freq'])} MHz"
               for summary in summaries if summary["missed"]]
     sentence = ("Every sample meets its limit." if not misses
                 else f"The limit is missed by {', '.join(misses)}.")
+    freqs = sorted({summary["freq"] for summary in summaries})
+    worst_text = " and the worst ".join(
+        f"{item['row'].replace('_', ' ')} is {fmt(item['worst'])} {item['unit']} at {fmt(item['freq'])} MHz "
+        f"(sample {item['sample']})" for item in worst)
     return [
         "## Quadrature over mismatch",
         "",
-        f"The record holds fixed-seed mismatch samples of the quad bench at tt, made by `{record['command']}`. "
-        "The standard deviation is that of the samples (n - 1). " + sentence,
+        f"The record holds fixed-seed mismatch samples of the quad bench at tt at "
+        f"{spoken(fmt(freq) for freq in freqs)} MHz, the same seeds at every frequency, made by `{record['command']}` on commit {record['commit']}. "
+        f"Over both bands the worst {worst_text}. The standard deviation is that of the samples (n - 1). " + sentence,
         "",
-        markdown_table(["Row", "Range", "Samples", "Worst", "Mean", "Std dev", "Unit", "Limit", "Missed",
+        markdown_table(["Row", "Range", "MHz", "Samples", "Worst", "Mean", "Std dev", "Unit", "Limit", "Missed",
                         "Source", "Gaps"], rows),
         "",
         "![Phase error over mismatch](plots/phase_error.png)",

@@ -54,19 +54,57 @@ def test_typical_names_each_setting():
     assert summary["worst_at"] == "ss_cold hi=1"
 
 
+LIMITS = {"phase_error": {"max": 1.5}, "amplitude_imbalance": {"max": 3}}
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_mismatch_record(reverse):
     record = datasheet.read_record(CASES / "mismatch.csv", datasheet.MISMATCH_COLUMNS)
     if reverse:
         record["rows"].reverse()
-    limits = {"phase_error": {"max": 1.5}, "amplitude_imbalance": {"max": 3}}
-    summaries = {(item["row"], item["range"]): item for item in datasheet.mismatch_summary(record, limits)}
+    summaries = {(item["row"], item["range"], item["freq"]): item
+                 for item in datasheet.mismatch_summary(record, LIMITS)}
     assert record["command"] == "make mismatch" and record["commit"] == "1234567"
-    low, high = summaries[("phase_error", "low")], summaries[("phase_error", "high")]
+    low, high = summaries[("phase_error", "low", 75)], summaries[("phase_error", "high", 300)]
     assert (low["worst"], low["worst_sample"], low["missed"], low["count"]) == (1.7, 2, 1, 3)
     assert (high["worst"], high["worst_sample"], high["missed"]) == (0.9, 1, 0)
-    assert summaries[("amplitude_imbalance", "low")]["worst_sample"] == 2
+    assert summaries[("amplitude_imbalance", "low", 75)]["worst_sample"] == 2
     assert low["mean"] == pytest.approx(0.7667, abs=1e-4)
+    assert [key[1:] for key in summaries if key[0] == "phase_error"] == \
+        [("low", 50), ("low", 75), ("high", 300), ("high", 400)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_over_the_bands(reverse):
+    record = datasheet.read_record(CASES / "mismatch.csv", datasheet.MISMATCH_COLUMNS)
+    if reverse:
+        record["rows"].reverse()
+    worst = {item["row"]: item for item in datasheet.band_worst(datasheet.mismatch_summary(record, LIMITS), LIMITS)}
+    phase, imbalance = worst["phase_error"], worst["amplitude_imbalance"]
+    assert (phase["worst"], phase["freq"], phase["sample"], phase["missed"], phase["met"]) == (1.7, 75, 2, 1, False)
+    assert (imbalance["worst"], imbalance["freq"], imbalance["range"], imbalance["sample"]) == (1.1, 50, "low", 1)
+    assert imbalance["met"] and imbalance["count"] == 8 and imbalance["freqs"] == [50, 75, 300, 400]
+
+    line = datasheet.band_rows(record, [imbalance])[0]
+    assert line[0].startswith("Quadrature amplitude imbalance over both bands at 50, 75, 300 and 400 MHz, worst of 2 ")
+    assert line[5:] == ["1.1", "tt 50 MHz sample 1", "met", "extracted layout", "`make mismatch` on 1234567"]
+
+
+def test_mismatch_record_without_frequency_fails(tmp_path):
+    lines = (CASES / "mismatch.csv").read_text().splitlines()
+    old = [lines[0], "row,range,corner,sample,value,unit,source", "phase_error,low,tt,1,0.2,deg,extracted core"]
+    (tmp_path / "mismatch.csv").write_text("\n".join(old) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="mismatch.csv:2: columns are"):
+        datasheet.read_record(tmp_path / "mismatch.csv", datasheet.MISMATCH_COLUMNS)
+
+
+def test_committed_mismatch_record_reads():
+    record = datasheet.read_record(ROOT / "doc/records/mismatch.csv", datasheet.MISMATCH_COLUMNS)
+    limits = {spec["name"]: spec for spec in datasheet.load_config(ROOT / "signoff/qosc.toml")["rows"]}
+    summaries = datasheet.mismatch_summary(record, limits)
+    assert {(item["range"], item["freq"]) for item in summaries} == \
+        {("low", 50), ("low", 75), ("low", 100), ("high", 200), ("high", 300), ("high", 400)}
+    assert {item["row"] for item in datasheet.band_worst(summaries, limits)} == {"phase_error", "amplitude_imbalance"}
 
 
 # SOURCE OF A FIGURE
@@ -264,6 +302,19 @@ def test_datasheet_from_small_runs(tmp_path):
     assert "`qosc` is 320 um by 250 um" in text
     assert "SIGNOFF FAIL" in text and "commit not recorded" in text
     assert "commit 1234567" in text
+    band_phase = table["phase_error` in the mismatch record"]
+    band_imbalance = table["amplitude_imbalance` in the mismatch record"]
+    assert "| 1.7 | tt 75 MHz sample 2 | unmet, 1 of 12 samples past the limit |" in band_phase
+    assert "| 1.1 | tt 50 MHz sample 1 | met | extracted layout | `make mismatch` on 1234567 |" in band_imbalance
+    rows = [line for line in text.splitlines() if line.startswith("| ")]
+    assert rows.index(band_imbalance) == rows.index(table["amplitude_imbalance"]) + 2
+    section = text.split("## Quadrature over mismatch", 1)[1].split("\n## ", 1)[0]
+    assert "at 50, 75, 300 and 400 MHz, the same seeds at every frequency, made by `make mismatch` on commit 1234567" \
+        in section
+    assert "the worst phase error is 1.7 deg at 75 MHz (sample 2) and the worst amplitude imbalance is 1.1 % at " \
+        "50 MHz (sample 1)" in section
+    assert "| phase_error | low | 50 | 3 | 1.2 (sample 2) |" in section
+    assert "missed by 1 of 3 samples of phase_error at 75 MHz" in section
     noise = {line.split(" | ")[0].split("(`")[-1].rstrip("`)"): line for line in text.splitlines()
              if line.startswith("| Phase noise") or line.startswith("| Supply") or line.startswith("| vctrl")}
     assert noise["pn_dbc_hz"].endswith("| dBc/Hz | -98.1 | -98.6 | -99 | -97.1 | -97.1 |")
