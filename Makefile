@@ -102,8 +102,8 @@ review:
 
 # Corners beyond the locked five, from review/crossings.toml: tune at both ends
 # of both ranges (core and buffers), ldo_loop at both ends (regulator and bias),
-# and pnoise at the skewed corners. Every bench runs even when one before it
-# fails, and the status is kept.
+# and pnoise and pdown at the skewed corners. Every bench runs even when one
+# before it fails, and the status is kept.
 CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ss_cold_high_vdd,ff_hot_rc_high,ff_hot_low_vdd_rc_high,ff_cold_low_vdd
 SKEWED := sf_hot,sf_cold,fs_hot,fs_cold
 CROSSINGS_OUT ?= build/crossings
@@ -113,6 +113,7 @@ crossings: merged model
 	signoff sim review/crossings.toml tune --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/tune -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/ldo_loop -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/crossings.toml pnoise --corner $(SKEWED) --out $(CROSSINGS_OUT)/pnoise -j $(CROSSINGS_JOBS) || status=1; \
+	signoff sim review/crossings.toml pdown --corner $(SKEWED) --out $(CROSSINGS_OUT)/pdown -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/vps_crossings.toml vps --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/vps -j $(CROSSINGS_JOBS) || status=1; \
 	exit $$status
 
@@ -131,12 +132,18 @@ below-range: merged
 # RECORDS TOO LONG FOR CI
 # Each writes a committed record under doc/records, failures included; the
 # record is written even when a sample misses its row, and the exit status is kept.
+
+# Quadrature at the centre and both ends of each range (quad's band_end -1, 0
+# and 1), with the same seeds at every frequency. The commit is read before
+# the runs, which take about an hour, so that work committed meanwhile is not
+# named.
 MISMATCH_OUT ?= build/mismatch
 MISMATCH_JOBS ?= 3
 mismatch: merged
 	status=0; \
-	signoff sim signoff/qosc.toml quad --corner tt --samples 100 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) > $(MISMATCH_OUT).log 2>&1 || status=$$?; \
-	$(PYTHON) -m qosc.records mismatch $(MISMATCH_OUT)/spec/values.csv --command "make mismatch" > $(MISMATCH_OUT).csv && \
+	commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo +changes); \
+	signoff sim signoff/qosc.toml quad --corner tt --samples 100 --at band_end=-1,0,1 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) > $(MISMATCH_OUT).log 2>&1 || status=$$?; \
+	$(PYTHON) -m qosc.records mismatch $(MISMATCH_OUT)/spec/values.csv --command "make mismatch" --commit $$commit > $(MISMATCH_OUT).csv && \
 	mv $(MISMATCH_OUT).csv doc/records/mismatch.csv; \
 	tail -n 3 $(MISMATCH_OUT).log; exit $$status
 
