@@ -102,10 +102,12 @@ review:
 
 # Corners beyond the locked five, from review/crossings.toml: tune at both ends
 # of both ranges (core and buffers), ldo_loop at both ends (regulator and bias),
-# and pnoise at the skewed corners. Every bench runs even when one before it
-# fails, and the status is kept.
+# pnoise at the skewed corners, and the phase shifter's power-down with vdd and
+# vdd_d at opposite ends. Every bench runs even when one before it fails, and
+# the status is kept.
 CROSSINGS := ss_cold_rc_low,ss_hot_rc_low,ss_cold_high_vdd,ff_hot_rc_high,ff_hot_low_vdd_rc_high,ff_cold_low_vdd
 SKEWED := sf_hot,sf_cold,fs_hot,fs_cold
+SUPPLY_SPLITS := ff_hot_vdd_d_low,ff_hot_vdd_d_high,ss_hot_vdd_d_low,ss_hot_vdd_d_high,ss_cold_vdd_d_low,ss_cold_vdd_d_high
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 2
 crossings: merged model
@@ -114,6 +116,7 @@ crossings: merged model
 	signoff sim review/crossings.toml ldo_loop --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/ldo_loop -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/crossings.toml pnoise --corner $(SKEWED) --out $(CROSSINGS_OUT)/pnoise -j $(CROSSINGS_JOBS) || status=1; \
 	signoff sim review/vps_crossings.toml vps --corner $(CROSSINGS),$(SKEWED) --out $(CROSSINGS_OUT)/vps -j $(CROSSINGS_JOBS) || status=1; \
+	signoff sim review/vps_pdown_crossings.toml pdown --corner $(SUPPLY_SPLITS) --out $(CROSSINGS_OUT)/vps_pdown -j $(CROSSINGS_JOBS) || status=1; \
 	exit $$status
 
 # Supply pushing at each locked corner's 300 MHz point, split by the block
