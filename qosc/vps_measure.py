@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from qosc.measure import (MIN_AMPLITUDE_V, MeasureError, drift_pct, mean, number, read_wave,
+from qosc.measure import (MIN_AMPLITUDE_V, MeasureError, clip, drift_pct, integral, mean, number, read_wave,
                           rising_crossings, tone, wrap_degrees)
 
 STEP_DEG = 5.625
@@ -14,6 +14,7 @@ CODES = 64
 SETTLE_S = 20e-9
 END_TOLERANCE_S = 1e-12
 MIN_IF_V = 1e-5
+IF_COLUMNS = ("if_ps_i", "if_ps_q", "if_lo_i", "if_lo_q")
 
 
 # FILES
@@ -123,6 +124,36 @@ def mixer_phase(t, if_i, if_q, t0, t1):
     return math.degrees(math.atan2(average_q, average_i)) % 360.0, magnitude
 
 
+def hann_mean(t, v, t0, t1):
+    span, values = clip(t, v, t0, t1)
+    weight = 1.0 - np.cos(2 * np.pi * (span - t0) / (t1 - t0))
+    return integral(span, values * weight) / (t1 - t0)
+
+
+def mixer_lag_difference(t, ifs, t0, t1):
+    """Lag of ps behind lo_i as the mixer applies it.
+
+    ifs holds the IF outputs of two mixer pairs, one on ps and one on lo_i,
+    each fed with the same two RF tones, the second 90 deg behind the first.
+    The tones sit off the free-running LO frequency, so both IFs turn at the
+    difference and the angle between them is the lag.
+    """
+    if not t1 > t0:
+        raise MeasureError(f"empty window from {t0:g} to {t1:g} s")
+
+    # A plain mean over whole LO cycles keeps the sum products near twice the
+    # LO frequency at about (f_rf - f_lo) / 2 f_lo of the IF, up to 0.7 deg
+    # at 7.5 MHz apart. A Hann weight over the same cycles removes them.
+    phasors = {}
+    for pair in ("ps", "lo"):
+        phasor = complex(hann_mean(t, ifs[f"if_{pair}_i"], t0, t1), hann_mean(t, ifs[f"if_{pair}_q"], t0, t1))
+        if not abs(phasor) > MIN_IF_V:
+            raise MeasureError(f"no IF from the {pair} mixers between {t0:.4g} and {t1:.4g} s: "
+                               f"{1e6 * abs(phasor):.3g} uV")
+        phasors[pair] = phasor
+    return math.degrees(np.angle(phasors["ps"] / phasors["lo"])) % 360.0
+
+
 # ALL CODES
 
 def phase_errors(phases):
@@ -145,20 +176,26 @@ def cosim(wave, loads, stop, cycles, settle=SETTLE_S, **limits):
     for (code, load), end in zip(loads, stops):
         try:
             results[code] = code_window(t, wave["vi"], wave["vps"], cycles, load + settle, end, **limits)
+            results[code]["mixer_deg"] = mixer_lag_difference(t, wave, results[code]["t0"], results[code]["t1"])
         except MeasureError as error:
             raise MeasureError(f"code {code}, window {1e9 * (load + settle):.4g} to {1e9 * end:.4g} ns: "
                                f"{error}") from None
 
     residuals, offset = phase_errors({code: result["phase_deg"] for code, result in results.items()})
+    mixer_residuals, mixer_offset = phase_errors({code: result["mixer_deg"] for code, result in results.items()})
 
     out = {}
     for code, result in results.items():
         out[f"code{code}_phase_deg"] = result["phase_deg"]
         out[f"code{code}_err_deg"] = residuals[code]
         out[f"code{code}_amp_mv"] = 1e3 * result["amp_ps"]
+        out[f"code{code}_mixer_deg"] = result["mixer_deg"]
+        out[f"code{code}_mixer_err_deg"] = mixer_residuals[code]
     out["cosim_freq_mhz"] = np.mean([result["freq"] for result in results.values()]) / 1e6
     out["cosim_phase_offset_deg"] = offset
     out["cosim_phase_err_deg"] = max(abs(residual) for residual in residuals.values())
+    out["cosim_mixer_offset_deg"] = mixer_offset
+    out["cosim_mixer_phase_err_deg"] = max(abs(residual) for residual in mixer_residuals.values())
     out["cosim_amp_min_mv"] = 1e3 * min(result["amp_ps"] for result in results.values())
     if "vgm" in wave:
         levels = [mean(t, wave["vgm"], result["t0"], result["t1"]) for result in results.values()]
@@ -168,7 +205,7 @@ def cosim(wave, loads, stop, cycles, settle=SETTLE_S, **limits):
 
 def cosim_figures(folder, cycles, settle, **limits):
     folder = Path(folder)
-    wave = read_wave(folder / "wave.txt", ("vi", "vps", "vgm"))
+    wave = read_wave(folder / "wave.txt", ("vi", "vps", "vgm") + IF_COLUMNS)
     loads, stop = read_schedule(folder / "schedule.txt")
     return cosim(wave, loads, stop, cycles, settle, **limits)
 

@@ -9,7 +9,7 @@ import pytest
 import make_cases
 from conftest import ROOT
 from qosc.measure import MeasureError
-from qosc.vps_measure import cosim_figures, mixer_phase, read_schedule
+from qosc.vps_measure import cosim_figures, mixer_lag_difference, mixer_phase, read_schedule
 from test_measure import assert_refused, parse_figures, replace_field, truncate_mid_line
 
 CODES = [code for code, _ in make_cases.COSIM_LOADS]
@@ -200,9 +200,11 @@ def test_cli_prints_figures(write_cosim):
     result = run_cli(write_cosim(errors_deg=(0.3, -0.2, 0.1, -0.2)))
     assert result.returncode == 0, result.stderr
     out = parse_figures(result.stdout)
-    per_code = [f"code{code}_{name}" for code in CODES for name in ("phase_deg", "err_deg", "amp_mv")]
+    per_code = [f"code{code}_{name}" for code in CODES
+                for name in ("phase_deg", "err_deg", "amp_mv", "mixer_deg", "mixer_err_deg")]
     assert list(out) == per_code + ["cosim_freq_mhz", "cosim_phase_offset_deg", "cosim_phase_err_deg",
-                                    "cosim_amp_min_mv", "cosim_vgm_drift_mv"]
+                                    "cosim_mixer_offset_deg", "cosim_mixer_phase_err_deg", "cosim_amp_min_mv",
+                                    "cosim_vgm_drift_mv"]
     assert out["cosim_phase_err_deg"] == pytest.approx(0.3, abs=0.01)
     assert out["cosim_amp_min_mv"] == pytest.approx(350.0, rel=1e-3)
 
@@ -262,3 +264,116 @@ def test_mixer_phase_refuses_no_if_and_empty_window():
         mixer_phase(time, 0 * if_i, 0 * if_q, time[0], time[-1])
     with pytest.raises(MeasureError, match="empty window"):
         mixer_phase(time, if_i, if_q, time[-1], time[0])
+
+
+# PHASE THROUGH THE MIXER IN THE WHOLE CIRCUIT
+
+def test_mixer_errors_of_each_code(write_cosim):
+    out = measure(write_cosim(offset_deg=-0.4, mixer_errors_deg=(0.5, -0.3, 0.1, -0.3)))
+    for code, error in zip(CODES, (0.5, -0.3, 0.1, -0.3)):
+        assert out[f"code{code}_mixer_deg"] == pytest.approx((code * 5.625 - 0.4 + error) % 360, abs=0.02)
+        assert out[f"code{code}_mixer_err_deg"] == pytest.approx(error, abs=0.02)
+        assert out[f"code{code}_err_deg"] == pytest.approx(0.0, abs=0.01)
+    assert out["cosim_mixer_offset_deg"] == pytest.approx(-0.4, abs=0.02)
+    assert out["cosim_mixer_phase_err_deg"] == pytest.approx(0.5, abs=0.02)
+    assert out["cosim_phase_err_deg"] < 0.01
+
+
+def test_mixer_worst_in_either_order(write_cosim):
+    out = measure(write_cosim(mixer_errors_deg=(-0.3, 0.1, -0.3, 0.5)))
+    assert out["cosim_mixer_phase_err_deg"] == pytest.approx(0.5, abs=0.02)
+    assert out["code56_mixer_err_deg"] == pytest.approx(0.5, abs=0.02)
+    out = measure(write_cosim("reversed", mixer_errors_deg=(0.5, -0.3, 0.1, -0.3)))
+    assert out["code5_mixer_err_deg"] == pytest.approx(0.5, abs=0.02)
+
+
+@pytest.mark.parametrize("rf_mhz", [260.0, 300.0, 330.0])
+def test_mixer_lag_with_the_tone_off_the_lo(write_cosim, rf_mhz):
+    # a plain mean over the same cycles is off by up to 0.8 deg at 300 MHz and 3.8 deg at 260 MHz
+    out = measure(write_cosim(rf_freq=rf_mhz * 1e6, mixer_errors_deg=(0.2, 0.0, -0.2, 0.0)))
+    assert out["code5_mixer_err_deg"] == pytest.approx(0.2, abs=0.02)
+    assert out["code39_mixer_err_deg"] == pytest.approx(-0.2, abs=0.02)
+    assert out["cosim_mixer_phase_err_deg"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_mixer_wrong_q_sign_in_one_quadrant(write_cosim):
+    out = measure(write_cosim(carried=(5, -22, 39, 56)))
+    assert out["cosim_mixer_phase_err_deg"] == pytest.approx(out["cosim_phase_err_deg"], abs=0.02)
+    assert out["cosim_mixer_phase_err_deg"] > 90.0
+
+
+def swap_columns(first, second):
+    def damage(text):
+        rows = [line.split() for line in text.splitlines()]
+        a, b = rows[0].index(first), rows[0].index(second)
+        for row in rows[1:]:
+            row[a], row[b] = row[b], row[a]
+        return "".join(" ".join(row) + "\n" for row in rows)
+    return damage
+
+
+def test_mixer_lead_is_not_lag(write_cosim):
+    # the ps tones exchanged turn each lag x into 90 deg less x
+    folder = write_cosim()
+    wave_file = folder / "wave.txt"
+    wave_file.write_text(swap_columns("if_ps_i", "if_ps_q")(wave_file.read_text()))
+    out = measure(folder)
+    assert out["cosim_phase_err_deg"] < 0.01
+    assert out["cosim_mixer_phase_err_deg"] > 60.0
+
+
+def test_mixer_lag_difference_known_answer():
+    case = make_cases.phase_shifter(offset_deg=10.0, loads=((0, 20e-9),), stop=100e-9)
+    time, columns = case["time"], case["columns"]
+    t0, t1 = 40e-9, 40e-9 + 8 / 292.7e6
+    assert mixer_lag_difference(time, columns, t0, t1) == pytest.approx(10.0, abs=0.02)
+    flipped = {**columns, "if_lo_i": columns["if_ps_i"], "if_lo_q": columns["if_ps_q"],
+               "if_ps_i": columns["if_lo_i"], "if_ps_q": columns["if_lo_q"]}
+    assert mixer_lag_difference(time, flipped, t0, t1) == pytest.approx(350.0, abs=0.02)
+
+
+def test_mixer_lag_difference_refuses_no_if_and_empty_window():
+    case = make_cases.phase_shifter(loads=((0, 20e-9),), stop=100e-9)
+    time, columns = case["time"], case["columns"]
+    t0, t1 = 40e-9, 40e-9 + 8 / 292.7e6
+    with pytest.raises(MeasureError, match="no IF from the lo mixers"):
+        mixer_lag_difference(time, {**columns, "if_lo_i": 0 * time, "if_lo_q": 0 * time}, t0, t1)
+    with pytest.raises(MeasureError, match="no IF from the ps mixers"):
+        mixer_lag_difference(time, {**columns, "if_ps_i": 0 * time, "if_ps_q": 0 * time}, t0, t1)
+    with pytest.raises(MeasureError, match="empty window"):
+        mixer_lag_difference(time, columns, t1, t0)
+
+
+def drop_column(name):
+    def damage(text):
+        rows = [line.split() for line in text.splitlines()]
+        index = rows[0].index(name)
+        return "".join(" ".join(row[:index] + row[index + 1:]) + "\n" for row in rows)
+    return damage
+
+
+@pytest.mark.parametrize("name", ["if_ps_i", "if_ps_q", "if_lo_i", "if_lo_q"])
+def test_refuses_missing_if(write_cosim, name):
+    folder = write_cosim()
+    wave_file = folder / "wave.txt"
+    wave_file.write_text(drop_column(name)(wave_file.read_text()))
+    with pytest.raises(MeasureError, match=f"missing column {name}"):
+        measure(folder)
+    assert_refused(run_cli(folder))
+
+
+def test_refuses_garbled_if(write_cosim):
+    folder = write_cosim()
+    wave_file = folder / "wave.txt"
+    lines = wave_file.read_text().splitlines(keepends=True)
+    fields = lines[len(lines) // 2].split()
+    fields[lines[0].split().index("if_lo_q")] = "4.1x2e-02"
+    lines[len(lines) // 2] = " ".join(fields) + "\n"
+    wave_file.write_text("".join(lines))
+    with pytest.raises(MeasureError, match="non-numeric"):
+        measure(folder)
+
+
+def test_refuses_silent_mixer(write_cosim):
+    with pytest.raises(MeasureError, match="code 5, .*no IF from the ps mixers"):
+        measure(write_cosim(if_gain=1e-5))

@@ -92,32 +92,46 @@ COSIM_STOP = 410e-9
 
 
 def phase_shifter(freq=292.7e6, amp_i=0.74, amp_ps=0.35, loads=COSIM_LOADS, stop=COSIM_STOP, offset_deg=-0.4,
-                  errors_deg=None, gains=None, carried=None, drift_deg=0.0, vgm=1.0, points=100, seed=6):
-    """I and the phase shifter's output through a schedule of codes, as the cosim bench records them.
+                  errors_deg=None, gains=None, carried=None, drift_deg=0.0, vgm=1.0, mixer_errors_deg=None,
+                  rf_freq=300e6, if_gain=0.02, points=100, seed=6):
+    """I, the phase shifter's output and the measuring mixers' IFs through a schedule of codes, as the cosim
+    bench records them.
 
     Each code's output lags I by code * 5.625 deg plus the offset and its own
     error, from 1 ns after its load edge. carried replaces the codes that the
-    output follows, while the schedule keeps the loaded ones.
+    output follows, while the schedule keeps the loaded ones. The mixer on ps
+    lags the output's fundamental by the code's mixer error, and each mixer's
+    IF is its conductance, an odd function of its LO, times an RF tone at
+    rf_freq, with LO feedthrough.
     """
     t = time_axis(stop, 1.0 / (freq * points), seed)
     t = np.append(t[t < stop - 0.1 / (freq * points)], stop)
     codes = [code for code, _ in loads] if carried is None else list(carried)
     errors = [0.0] * len(loads) if errors_deg is None else list(errors_deg)
+    mixer_errors = [0.0] * len(loads) if mixer_errors_deg is None else list(mixer_errors_deg)
     gains = [1.0] * len(loads) if gains is None else list(gains)
 
     # reset code 0 until the first load
     lag = np.full_like(t, np.radians(offset_deg))
+    mixer_lag = lag.copy()
     amplitude = np.full_like(t, amp_ps)
     starts = [load + 1e-9 for _, load in loads]
     ends = starts[1:] + [np.inf]
-    for code, error, gain, begin, end in zip(codes, errors, gains, starts, ends):
+    for code, error, mixer_error, gain, begin, end in zip(codes, errors, mixer_errors, gains, starts, ends):
         inside = (t >= begin) & (t < end)
         ramp = drift_deg * (t[inside] - begin) / (stop - starts[-1])
         lag[inside] = np.radians(code * 5.625 + offset_deg + error + ramp)
+        mixer_lag[inside] = lag[inside] + np.radians(mixer_error)
         amplitude[inside] = gain * amp_ps
 
     angle = 2 * np.pi * freq * t
+    rf = 2 * np.pi * rf_freq * t
     columns = {"vi": amp_i * np.cos(angle), "vps": amplitude * np.cos(angle - lag), "vgm": vgm + 0 * t}
+    for pair, lo_lag in (("ps", mixer_lag), ("lo", 0.0)):
+        phase = np.cos(angle - lo_lag)
+        conductance = phase + 0.3 * phase**3
+        columns[f"if_{pair}_i"] = if_gain * (conductance * np.sin(rf) + 0.5 * phase)
+        columns[f"if_{pair}_q"] = if_gain * (-conductance * np.cos(rf) + 0.5 * phase)
     return {"time": t, "columns": columns, "loads": loads, "stop": stop}
 
 
