@@ -301,10 +301,11 @@ def settings():
             raise BenchError(f"SIGNOFF_DRIVE_MV must lie between 0 and 2000, not {1e3 * drive:g}")
     octants = round(freq_mhz) in BAND_ENDS_MHZ
     if "SIGNOFF_OCTANTS" in os.environ:
+        # signoff passes an at value as a float, so 1.0 stands for 1
         flag = os.environ["SIGNOFF_OCTANTS"].strip()
-        if flag not in ("0", "1"):
+        if flag not in ("0", "1", "0.0", "1.0"):
             raise BenchError(f"SIGNOFF_OCTANTS must be 0 or 1, not {flag!r}")
-        octants = octants or flag == "1"
+        octants = octants or flag.startswith("1")
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
         raise BenchError("SIGNOFF_DIR is not set or not a folder")

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from qosc import vps_bench
 from qosc.model_bench import BenchError
 from qosc.vps_bench import AXIS_CODES, code_phase, fit, flatness_db, parse_table, transistor_figures
 from qosc.vps_measure import STEP_DEG, phase_errors
@@ -159,3 +160,24 @@ def test_transistor_figures_settling_and_capacitance():
     assert measured[codes - 1]["phase"] == pytest.approx(150 - remaining, abs=0.05)
     assert operating["power"] == pytest.approx(2e-3)
     assert operating["drive"] == pytest.approx(0.15, rel=1e-3)
+
+
+@pytest.mark.parametrize("flag, freq, expected", [
+    ("1.0", "300.0", vps_bench.OCTANTS), ("1", "300", vps_bench.OCTANTS), ("0.0", "300.0", vps_bench.ALL_CODES),
+    ("0", "400", vps_bench.OCTANTS)])
+def test_settings_reads_the_octant_flag_as_signoff_passes_it(monkeypatch, tmp_path, flag, freq, expected):
+    monkeypatch.setenv("SIGNOFF_FREQ_MHZ", freq)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_OCTANTS", flag)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vps_bench.settings()[3] == expected
+
+
+@pytest.mark.parametrize("flag", ["2", "yes", "0.5", ""])
+def test_settings_refuses_an_unknown_octant_flag(monkeypatch, tmp_path, flag):
+    monkeypatch.setenv("SIGNOFF_FREQ_MHZ", "300")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_OCTANTS", flag)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(vps_bench.BenchError, match="SIGNOFF_OCTANTS"):
+        vps_bench.settings()
