@@ -200,48 +200,119 @@ def test_unknown_pin_fails(tmp_path):
         datasheet.vps_pins(netlist)
 
 
-def test_codes_of_each_frequency():
-    codes = datasheet.read_codes(CASES / "vps", "tt", 300, 64)
+VPS_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"]
+
+
+def vps_folders(run):
+    config = datasheet.load_config(ROOT / "signoff/vps.toml")
+    return datasheet.vps_folders(run, config, datasheet.read_values(run / "spec/values.csv"))
+
+
+def test_grid_from_the_configuration():
+    freqs, drives, mismatch = datasheet.vps_grid(datasheet.load_config(ROOT / "signoff/vps.toml"))
+    assert (freqs, drives) == ([50, 75, 300, 400], [150, 1000])
+    assert sorted(spec["name"] for spec in mismatch) == ["vps_mismatch_amplitude_flatness",
+                                                         "vps_mismatch_mixer_phase_error"]
+    assert datasheet.mismatch_text(mismatch) == ("The mismatch rows take 20 fixed-seed samples through the octant "
+                                                 "codes at tt, 300 MHz and 150 mV driven. ")
+
+
+def test_codes_of_each_frequency_and_drive():
+    folders = vps_folders(CASES / "vps")
+    codes = datasheet.read_codes(folders, "tt", 300, 150, 64)
+    assert codes["folder"].name == "tt_drive_mv_150_freq_mhz_300"
     assert len(codes["model"]) == 64 and len(codes["transistors"]) == 16
     assert codes["model"][1]["model_err_deg"] == 0.2 and codes["transistors"][-1]["code"] == 63
+    assert codes["transistors"][1]["mixer_err_deg"] == 0.5
+    band_end = datasheet.read_codes(folders, "tt", 400, 1000, 64)
+    assert [row["code"] for row in band_end["transistors"]] == [0, 8, 16, 24, 32, 40, 48, 56]
+
+
+def test_folder_named_as_values_give_it(tmp_path):
+    # signoff may write an at value given on the command line as 300.0
+    run = vps_case(tmp_path)
+    (run / "spec/vps/tt_drive_mv_150_freq_mhz_300").rename(run / "spec/vps/tt_drive_mv_150.0_freq_mhz_300.0")
+    path = run / "spec/values.csv"
+    path.write_text(path.read_text().replace("tt drive_mv=150 freq_mhz=300,", "tt drive_mv=150.0 freq_mhz=300.0,"))
+    codes = datasheet.read_codes(vps_folders(run), "tt", 300, 150, 64)
+    assert codes["folder"].name == "tt_drive_mv_150.0_freq_mhz_300.0"
 
 
 def test_missing_codes_file_fails(tmp_path):
     run = vps_case(tmp_path)
-    (run / "spec/vps/tt_freq_mhz_300/codes.txt").unlink()
-    with pytest.raises(datasheet.DatasheetError, match="tt_freq_mhz_300/codes.txt is missing"):
-        datasheet.read_codes(run, "tt", 300, 64)
+    (run / "spec/vps/tt_drive_mv_150_freq_mhz_300/codes.txt").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="tt_drive_mv_150_freq_mhz_300/codes.txt is missing"):
+        datasheet.read_codes(vps_folders(run), "tt", 300, 150, 64)
 
 
-def test_missing_frequency_fails():
-    with pytest.raises(datasheet.DatasheetError, match="no vps run at tt, 150 MHz"):
-        datasheet.read_codes(CASES / "vps", "tt", 150, 64)
+def test_missing_run_folder_fails(tmp_path):
+    run = vps_case(tmp_path)
+    shutil.rmtree(run / "spec/vps/tt_drive_mv_1000_freq_mhz_50")
+    with pytest.raises(datasheet.DatasheetError, match=r"tt_drive_mv_1000_freq_mhz_50 is missing \(no vps run at "
+                                                       r"tt drive_mv=1000 freq_mhz=50\)"):
+        datasheet.read_codes(vps_folders(run), "tt", 50, 1000, 64)
+
+
+def test_point_without_values_fails():
+    with pytest.raises(datasheet.DatasheetError, match="values.csv has no row of the vps bench at tt drive_mv=150 "
+                                                       "freq_mhz=150"):
+        datasheet.read_codes(vps_folders(CASES / "vps"), "tt", 150, 150, 64)
 
 
 def test_garbled_codes_line_fails(tmp_path):
     run = vps_case(tmp_path)
-    path = run / "spec/vps/tt_freq_mhz_75/codes.txt"
+    path = run / "spec/vps/tt_drive_mv_150_freq_mhz_75/codes.txt"
     path.write_text(path.read_text().replace("\n7 ", "\n7 x", 1))
-    with pytest.raises(datasheet.DatasheetError, match=r"tt_freq_mhz_75/codes.txt:9: unparsed line '7 x"):
-        datasheet.read_codes(run, "tt", 75, 64)
+    with pytest.raises(datasheet.DatasheetError, match=r"tt_drive_mv_150_freq_mhz_75/codes.txt:9: unparsed line '7 x"):
+        datasheet.read_codes(vps_folders(run), "tt", 75, 150, 64)
 
 
 def test_transistor_codes_must_match(tmp_path):
     run = vps_case(tmp_path)
-    path = run / "spec/vps/tt_freq_mhz_75/transistor_codes.txt"
+    path = run / "spec/vps/tt_drive_mv_150_freq_mhz_75/transistor_codes.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="transistor_codes.txt holds codes"):
-        datasheet.read_codes(run, "tt", 75, 64)
+        datasheet.read_codes(vps_folders(run), "tt", 75, 150, 64)
+
+
+def test_transistor_codes_without_mixer_fail(tmp_path):
+    run = vps_case(tmp_path)
+    path = run / "spec/vps/tt_drive_mv_1000_freq_mhz_300/transistor_codes.txt"
+    path.write_text("\n".join(" ".join(line.split()[:4]) for line in path.read_text().splitlines()) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=r"transistor_codes.txt:1: columns are \['code', 'lag_deg', "
+                                                       r"'err_deg', 'amp_mv'\], expected"):
+        datasheet.read_codes(vps_folders(run), "tt", 300, 1000, 64)
+
+
+def vps_rows(name):
+    config = datasheet.load_config(ROOT / "signoff/vps.toml")
+    spec = next(spec for spec in config["rows"] if spec["name"] == name)
+    values = [value for value in datasheet.read_values(CASES / "vps/spec/values.csv") if value["row"] == name]
+    return spec, values, [corner["name"] for corner in config["corners"]]
 
 
 def test_row_missing_a_corner_fails():
-    config = datasheet.load_config(ROOT / "signoff/vps.toml")
-    spec = next(spec for spec in config["rows"] if spec["name"] == "vps_model_phase_error")
-    corners = [corner["name"] for corner in config["corners"]]
-    values = [value for value in datasheet.read_values(CASES / "vps/spec/values.csv") if value["row"] == spec["name"]]
+    spec, values, corners = vps_rows("vps_model_phase_error")
+    assert len(values) == 40
     datasheet.check_points(spec, values, corners)
-    with pytest.raises(datasheet.DatasheetError, match="has no value at ss_hot freq_mhz=300"):
-        datasheet.check_points(spec, [value for value in values if value["where"] != "ss_hot freq_mhz=300"], corners)
+    lost = "ss_hot drive_mv=1000 freq_mhz=300"
+    with pytest.raises(datasheet.DatasheetError, match=f"has no value at {lost}$"):
+        datasheet.check_points(spec, [value for value in values if value["where"] != lost], corners)
+
+
+def test_mismatch_row_missing_a_sample_fails():
+    spec, values, corners = vps_rows("vps_mismatch_mixer_phase_error")
+    assert len(values) == 20
+    datasheet.check_points(spec, values, corners)
+    with pytest.raises(datasheet.DatasheetError, match="vps_mismatch_mixer_phase_error of vps has no value at tt "
+                                                       "drive_mv=150 freq_mhz=300 octants=1 sample 7$"):
+        datasheet.check_points(spec, [value for value in values if value["sample"] != 7], corners)
+
+
+def test_cosim_figures_by_corner():
+    codes, figures = datasheet.read_cosim(CASES / "vps", ROOT / "benches/vps_cosim.spice", VPS_CORNERS)
+    assert codes == [5, 22, 39, 56] and list(figures) == VPS_CORNERS
+    assert figures["ss_cold"]["code22_mixer_err_deg"] == 0.08 and figures["tt"]["cosim_mixer_offset_deg"] == -2
 
 
 def test_missing_cosim_figure_fails(tmp_path):
@@ -249,7 +320,44 @@ def test_missing_cosim_figure_fails(tmp_path):
     path = run / "spec/cosim/tt/post.log"
     path.write_text(path.read_text().replace("code22_amp_mv = 351\n", ""))
     with pytest.raises(datasheet.DatasheetError, match="no code22_amp_mv in run.log or post.log"):
-        datasheet.read_cosim(run, ROOT / "benches/vps_cosim.spice")
+        datasheet.read_cosim(run, ROOT / "benches/vps_cosim.spice", VPS_CORNERS)
+
+
+def test_missing_cosim_mixer_figure_fails(tmp_path):
+    run = vps_case(tmp_path)
+    path = run / "spec/cosim/ss_hot/post.log"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("code22_mixer_err_deg")))
+    with pytest.raises(datasheet.DatasheetError, match="cosim/ss_hot: no code22_mixer_err_deg in run.log or post.log"):
+        datasheet.read_cosim(run, ROOT / "benches/vps_cosim.spice", VPS_CORNERS)
+
+
+def test_missing_cosim_corner_fails(tmp_path):
+    run = vps_case(tmp_path)
+    shutil.rmtree(run / "spec/cosim/ff_hot")
+    with pytest.raises(datasheet.DatasheetError, match="no run folder for corner ff_hot$"):
+        datasheet.read_cosim(run, ROOT / "benches/vps_cosim.spice", VPS_CORNERS)
+
+
+def test_vps_power_down_by_corner():
+    figures = datasheet.read_vps_power_down(CASES / "vps", VPS_CORNERS)
+    assert list(figures) == VPS_CORNERS
+    assert figures["ff_hot"]["pd_current_ua"] == 0.064 and figures["tt"]["code"] == 38
+
+
+def test_missing_pdown_corner_fails(tmp_path):
+    run = vps_case(tmp_path)
+    shutil.rmtree(run / "spec/pdown/ff_hot_low_vdd")
+    with pytest.raises(datasheet.DatasheetError, match="no run folder for corner ff_hot_low_vdd"):
+        datasheet.read_vps_power_down(run, VPS_CORNERS)
+
+
+def test_missing_pdown_figure_fails(tmp_path):
+    run = vps_case(tmp_path)
+    path = run / "spec/pdown/ss_cold/command.log"
+    path.write_text(path.read_text().replace("pd_vdd_d_ua = 0.02\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="pdown/ss_cold: no pd_vdd_d_ua in command.log"):
+        datasheet.read_vps_power_down(run, VPS_CORNERS)
 
 
 def test_garbled_flow_line_fails(tmp_path):
@@ -321,7 +429,8 @@ def test_datasheet_from_small_runs(tmp_path):
     assert noise["pushing_vgm_mhz_v"].endswith("| MHz/V | 0.2 | 0.5 | not measured | 0.3 | 0.4 |")
     assert "stays under 8.1 nV/sqrt(Hz)" in text
     assert "guaranteed to give at least 150 mV in both ranges is 0.3 to 0.675 V" in text
-    power_down = {line.split("(`")[-1].split("`)")[0]: line for line in text.splitlines()
+    source_power_down = text.split("\n## Power-down", 1)[1].split("\n## ", 1)[0]
+    power_down = {line.split("(`")[-1].split("`)")[0]: line for line in source_power_down.splitlines()
                   if line.startswith("| ") and "(`" in line and "| uA |" in line or "| mA |" in line}
     assert power_down["pd_current_ua"].endswith("| uA | 0.1 | 0.2 | 0.6 | 0.4 | 0.5 |")
     assert power_down["en_low_current_ma"].endswith("| mA | 4.1 | 4.2 | not measured | 4.4 | 4.5 |")
@@ -332,19 +441,62 @@ def test_datasheet_from_small_runs(tmp_path):
 
     section = text.split("## Phase shifter", 1)[1]
     assert "Each axis has 32 units." in section
-    assert "| isel0 to isel31 | input |" in section
+    assert "| isel0 to isel31 | input |" in section and "| vdd_d | supply |" in section and "| pd | input |" in section
     assert "| code | input | 6 | phase code, theta = code * 5.625 deg |" in section
+    assert "every corner at 50, 75, 300 and 400 MHz, each with 150 mV and 1 V driven" in section
+    assert "The mismatch rows take 20 fixed-seed samples through the octant codes at tt, 300 MHz and 150 mV" in section
     assert "| Icarus | vps logic |" in table["logic_table"]
     assert "| at least 0 | ns | 12.5 | 12.5 | 12.5 | tt | met | stock flow | vps flow |" in table["setup_slack"]
-    assert "| 3.5 at every tt point (2) |" in table["vps_power"] and "| schematic | vps vps |" in table["vps_power"]
-    assert "| 0.35 | ff_hot_low_vdd freq_mhz=300 | met, row not in the run's report | model |" in \
+    assert "| 3.5 at every tt point (8) |" in table["vps_power"] and "| schematic | vps vps |" in table["vps_power"]
+    assert "| 0.35 | ff_hot_low_vdd drive_mv=1000 freq_mhz=300 | met, row not in the run's report | model |" in \
         table["vps_model_phase_error"]
+    assert "| 0.9 | ss_cold drive_mv=1000 freq_mhz=300 | met, row not in the run's report | schematic | vps vps |" in \
+        table["vps_mixer_phase_error"]
+    assert "0.7 (drive_mv=1000 freq_mhz=300)" in table["vps_mixer_phase_error"]
     assert "| not measured, the vps bench printed no phase_err_deg |" in table["vps_phase_error"]
+    assert "| 0.45 | 1.007 (drive_mv=150.0 freq_mhz=300.0 octants=1.0), mean of 20 samples | 2.4 | tt drive_mv=150.0 " \
+        "freq_mhz=300.0 octants=1.0 sample 7 | unmet | schematic |" in table["vps_mismatch_mixer_phase_error"]
     assert "| source extracted (tio_core), phase shifter schematic, logic in Icarus | vps cosim |" in \
         table["cosim_amplitude"]
-    assert "| 300 | 0.2 | 0.25 | 230 to 236 | 229 to 235 |" in section
+    assert "| 300 | 340 | 340 | ff_hot_low_vdd | met |" in table["cosim_amplitude"]
+    assert "| 0.12 | 0.12 | 0.24 | ss_cold |" in table["cosim_mixer_phase_error"]
+    assert "| at most 5 | uA | 0.016 | 0.016 | 0.08 | ff_hot_low_vdd | met, row not in the run's report | schematic " \
+        "| vps pdown |" in table["vps_pd_current"]
+
+    codes = section.split("### Phase and amplitude over the codes", 1)[1].split("### ", 1)[0]
+    assert "The transistors run 16 codes at 75 and 300 MHz and 8 codes at 50 and 400 MHz." in codes
+    assert "The plot is at 300 MHz with 150 mV and 1 V driven." in codes
+    assert "| 300 | 150 mV | 16 | 0.25 | 0.5 | 0.2 | 1029 to 1035 | 1030 to 1036 |" in codes
+    assert "| 400 | 1 V | 8 | 0.2 | 0.4 | 0.25 | 1069 to 1069 | 1070 to 1076 |" in codes
+    assert len([line for line in codes.splitlines() if "spec/vps/tt_drive_mv_" in line]) == 8
+
     assert "| Clock period of clk | 20 (50 MHz) | ns |" in section
     assert "| Derate, late and early | 1.05 and 0.95 |" in section
     assert "| Worst hold slack, slow and fast corners (`hold_slack_ns`) | 0.3 | ns |" in section
-    assert "| 22 | 123.8 | 123.6 | 0.02 | 351 |" in section
-    assert "loads codes 5, 22, 39 and 56" in section and "The source ran at 293 MHz" in section
+
+    whole = section.split("### Whole circuit", 1)[1].split("### ", 1)[0]
+    assert "loads codes 5, 22, 39 and 56 in one transient at each of tt, ss_cold, ss_hot, ff_hot and ff_hot_low_vdd" \
+        in whole
+    assert "| Frequency of the source (`cosim_freq_mhz`) | MHz | 293 | 281 | 276 | 305 | 298 |" in whole
+    assert "| Mean offset through the mixer over the codes (`cosim_mixer_offset_deg`) | deg | -2 | -3 | -2.7 | -1.1 " \
+        "| -1.3 |" in whole
+    assert [line.split("`")[1].rsplit("/", 2)[1] for line in whole.splitlines() if line.startswith("At ")] == \
+        ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low_vdd"]
+    assert "| 22 | 123.8 | 123.3 | 0.02 | 121.8 | 0.04 | 351 |" in whole
+    assert "| 22 | 123.8 | 122.3 | 0.04 | 120.8 | 0.08 | 331 |" in whole
+
+    power_down = section.split("### Power-down", 1)[1]
+    assert "| Code held by the selects and signs (`code`) |  | 38 | 38 | 38 | 38 | 38 |" in power_down
+    assert "(`pd_current_ua`) | uA | 0.016 | 0.032 | 0.048 | 0.064 | 0.08 |" in power_down
+    assert "(`wake_phase_err_deg`) | deg | 0.03 | 0.06 | 0.09 | 0.12 | 0.15 |" in power_down
+
+
+@pytest.mark.parametrize("lost", ["spec/pdown/ff_hot_low_vdd", "spec/cosim/ss_cold",
+                                  "spec/vps/tt_drive_mv_1000_freq_mhz_400"])
+def test_datasheet_without_a_run_folder_fails(tmp_path, lost):
+    run = vps_case(tmp_path)
+    shutil.rmtree(run / lost)
+    result = small_runs(tmp_path, run)
+    assert result.returncode != 0
+    assert f"{lost}/cells.spice is missing" in result.stderr
+    assert not (tmp_path / "datasheet.md").exists()
