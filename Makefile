@@ -73,14 +73,27 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The phase shifter's configuration runs beside the others on cores of its
+# own, because its runs are many and short while the source's end on a few
+# long ones. Its log is printed when both are done.
+CORES ?= $(shell nproc)
+VPS_JOBS ?= $(shell echo $$(( $(CORES) / 2 )))
+OTHER_JOBS ?= $(shell echo $$(( $(CORES) - $(VPS_JOBS) )))
+
 check: tables test merged model cosim
 	mkdir -p build/signoff
 	git rev-parse --short HEAD > build/signoff/commit.txt
+	rm -f build/signoff/vps.status
 	status=0; \
-	for config in $(CONFIGS); do \
-	  start=$$(date +%s); signoff run $$config || status=1; \
+	( start=$$(date +%s); signoff run signoff/vps.toml -j $(VPS_JOBS) > build/signoff/vps.log 2>&1; \
+	  echo $$? > build/signoff/vps.status; \
+	  echo "check: signoff run signoff/vps.toml took $$(( $$(date +%s) - start )) s" >> build/signoff/vps.log ) & \
+	for config in $(filter-out signoff/vps.toml,$(CONFIGS)); do \
+	  start=$$(date +%s); signoff run $$config -j $(OTHER_JOBS) || status=1; \
 	  echo "check: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
+	wait; cat build/signoff/vps.log; \
+	[ "$$(cat build/signoff/vps.status 2>/dev/null)" = 0 ] || { echo "check: signoff/vps.toml did not pass"; status=1; }; \
 	$(PYTHON) -m qosc.run_times $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	echo "Pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"; \
 	exit $$status

@@ -77,11 +77,23 @@ xrsn vload sum_n vss sky130_fd_pr__res_high_po w=2.85 l=4.5
 * the sum's crossings. Near threshold (ss_cold) the mixer's phase moved by
 * 2 deg with a 2 % change of a partly limited amplitude. The last stage
 * swings about 0.8 V a side, so the switches go from off to fully on.
-xlim1 vload vss vbn sum_p sum_n lim1_p lim1_n vps_limiter_input
-xlim2 vload vss vbn lim1_p lim1_n lim2_p lim2_n vps_limiter
-xlim3 vload vss vbn lim2_p lim2_n lim3_p lim3_n vps_limiter
-xlim4 vload vss vbn lim3_p lim3_n lim4_p lim4_n vps_limiter
-xlim5 vload vss vbn lim4_p lim4_n ps_p ps_n vps_limiter_output
+* Every stage is AC-coupled. Coupled at DC, the stages' offsets took the
+* gain of the whole chain, about 3.5 a stage at DC against about 2 at
+* 300 MHz, and held ps at one rail in 13 of 20 mismatch samples at 150 mV
+* driven. The coupling from the sum has a short time constant, so that the
+* step in the sum's DC at each code change is gone before the code is
+* measured. The sum is still a sine there, so the lead and loss it adds are
+* common to every code.
+xac1 vss sum_p sum_n in1_p in1_n vps_coupling_fast
+xlim1 vload vss vbn in1_p in1_n lim1_p lim1_n vps_limiter_input
+xac2 vss lim1_p lim1_n in2_p in2_n vps_coupling
+xlim2 vload vss vbn in2_p in2_n lim2_p lim2_n vps_limiter
+xac3 vss lim2_p lim2_n in3_p in3_n vps_coupling
+xlim3 vload vss vbn in3_p in3_n lim3_p lim3_n vps_limiter
+xac4 vss lim3_p lim3_n in4_p in4_n vps_coupling
+xlim4 vload vss vbn in4_p in4_n lim4_p lim4_n vps_limiter
+xac5 vss lim4_p lim4_n in5_p in5_n vps_coupling
+xlim5 vload vss vbn in5_p in5_n ps_p ps_n vps_limiter_output
 
 * OUTPUT PULLDOWNS
 * Identical on ps_p and ps_n, so the mixer switches on ps are off in
@@ -231,3 +243,34 @@ xn out_p in_n t vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=1.74 as=2.61
 xrp vload out_p vss sky130_fd_pr__res_high_po w=1.41 l=6.5
 xrn vload out_n vss sky130_fd_pr__res_high_po w=1.41 l=6.5
 .ends vps_limiter_output
+
+* Coupling between limiter stages: each input is biased through about
+* 1.3 MOhm from the centre tap of the previous outputs, so it sits at their
+* common mode with no differential offset. The time constant (0.66 us) is
+* long against a period at 50 MHz, because every code step changes the area
+* of the limited wave, and a short one turns that into a drifting offset
+* (baseline wander) while the code is measured. The taps of about 0.33 MOhm
+* load the 2.4 kOhm outputs by under 1 %. The bottom plates face the driving
+* outputs.
+.subckt vps_coupling vss prev_p prev_n next_p next_n
+xtp prev_p cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=45
+xtn prev_n cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=45
+xbp next_p cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=180
+xbn next_n cm vss sky130_fd_pr__res_xhigh_po w=0.35 l=180
+xcp next_p prev_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcn next_n prev_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends vps_coupling
+
+* Coupling from the sum: about 1.1 ns, a corner near 140 MHz, which leaves
+* a third of the sum at 50 MHz for the limiter. A longer one lets each
+* code step's transient charge the slow couplings after it, and at 2.7 ns
+* the 50 MHz codes at 1 V moved by up to 0.64 deg against the model
+* (ss_cold). The 8 kOhm bias resistors load the 650 ohm sum by about 8 %.
+.subckt vps_coupling_fast vss prev_p prev_n next_p next_n
+xtp prev_p cm vss sky130_fd_pr__res_high_po w=0.35 l=40
+xtn prev_n cm vss sky130_fd_pr__res_high_po w=0.35 l=40
+xbp next_p cm vss sky130_fd_pr__res_high_po w=0.35 l=7.5
+xbn next_n cm vss sky130_fd_pr__res_high_po w=0.35 l=7.5
+xcp next_p prev_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xcn next_n prev_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+.ends vps_coupling_fast

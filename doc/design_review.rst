@@ -8,7 +8,9 @@ specification added case R1, and the reviews of the whole circuit and of
 the signed-off source added R2 to R13. The review of stage two added DR10
 to DR13, and the review of the quiet tuning supply R14 to R16. Drawing every
 block closed R9 and DR13 and found R17 to R19, and the phase shifter found R20 and closed
-DR12. Each finding below is covered by a row of ``signoff/qosc.toml`` or
+DR12. The review of the phase shifter's load, power-down and band found R21 to
+R25 and DR14 to DR18, of which DR16 belongs to the top cell, which is not
+built yet. Each finding below is covered by a row of ``signoff/qosc.toml`` or
 ``signoff/vps.toml``, or by a run made once outside CI, whose result is given
 with the command that made it. Figures are from the schematic at the corner
 named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
@@ -557,6 +559,113 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        --at freq_mhz=300 --at drive_mv=800`` on 8ced96a: least amplitude
        284.7 mV (ff_hot_low_vdd), settling 0.028 deg, input load 156.9 to
        159.1 fF.
+   * - R21
+     - The power-down bench started the source from the typical point and
+       measured stretches sized for 300 MHz. At sf, -40 C, 1.62 V the
+       source runs at 206 MHz there, so the bench stopped with 27 rising
+       crossings of I where it needed 32, and the four power-down rows went
+       unmeasured.
+     - medium
+     - The bench takes the frequency from ten cycles of its fresh start and
+       lengthens both measured stretches when either would hold fewer than
+       34 cycles (``doc/failures/pdown_skewed_window.md``). The locked
+       corners run near 293 MHz and keep their first run.
+     - ``make crossings`` runs pdown at sf and fs. ``signoff sim
+       review/crossings.toml pdown --corner sf_hot,sf_cold,fs_hot,fs_cold``
+       on 347e08e: sf_cold at 205.9 MHz with the stretches 1.456 times
+       longer, at most 4.91 uA with pd high (fs_hot) and a wake of at most
+       0.733 us.
+   * - R22
+     - The whole-circuit run with the logic ran at tt only, and the logic's
+       outputs reached the selects through ideal bridges.
+     - medium
+     - The run is made at every corner from the corner's start point, and
+       each select and sign passes through the kit's
+       sky130_fd_sc_hd__clkdlybuf4s15_1, the cell that the stock flow puts
+       on every output port of phase_ctrl, on vdd_d. Passive mixers on ps
+       and on lo_i give the phase that the mixer applies.
+     - Rows ``cosim_phase_error``, ``cosim_mixer_phase_error`` and
+       ``cosim_amplitude`` of ``signoff/vps.toml`` at five corners:
+       «COSIM».
+   * - R23
+     - The phase shifter was judged at 75 and 300 MHz only and with nominal
+       devices, although the source covers 50 to 400 MHz and the weights
+       are a matching circuit.
+     - medium
+     - Every row of the phase shifter's bench at 50 and 400 MHz as well,
+       there through the eight octant codes, and 20 fixed-seed mismatch
+       samples at tt, 300 MHz, 150 mV through the octant codes. The first
+       mismatch run held ps at one rail in 13 of 20 samples, which the
+       AC-coupled limiter mends (``doc/failures/vps_limiter_offset_mismatch.md``).
+     - Rows of ``signoff/vps.toml`` at 50, 75, 300 and 400 MHz, and
+       ``vps_mismatch_mixer_phase_error`` and
+       ``vps_mismatch_amplitude_flatness``: «BAND».
+   * - R24
+     - The locked quadrature rows sit at 75 and 300 MHz, while at the
+       bottom of the low band the transconductors run further into weak
+       inversion and match less well.
+     - low
+     - ``make mismatch`` records quad at the centre and both ends of each
+       range (50, 75, 100, 200, 300 and 400 MHz) with the same 100 seeds,
+       and the datasheet gives the worst over both bands with its run.
+     - ``doc/records/mismatch.csv``: «MISMATCH».
+   * - R25
+     - The phase shifter was judged by the fundamental of ps. At the
+       source's real drive the input pairs limited, ps became the sum of two
+       clipped waves, and a passive mixer on ps applied a phase up to
+       4.84 deg from the code at tt, 300 MHz, 700 mV, while the fundamental
+       stayed within 0.36 deg.
+     - high
+     - The bench measures the phase through two single-balanced passive
+       mixers on ps, each switching an RF tone at the LO frequency, at 150 mV
+       and 1 V driven. The sum is kept linear by attenuating each input
+       about ten times at its coupling capacitor, and five limiter stages
+       after it give the mixer a large, square-edged LO at every code
+       (``doc/failures/vps_mixer_phase_limiting.md``). The model is fitted
+       at each drive and its agreement row is judged at both.
+     - Rows ``vps_mixer_phase_error`` and ``vps_model_agreement`` of
+       ``signoff/vps.toml`` at every corner, frequency and drive: «MIXER».
+   * - DR14
+     - With pd high the phase shifter's gate-bias divider stayed across the
+       supply and drew 15 to 24 uA.
+     - high
+     - A pfet gated by pd cuts the divider at its top, and vb is pulled to
+       vss. The tails' gate line is pulled to vss, the iref_ps pin is opened
+       by a pfet gated by pd, and the limiter's tails share that gate line.
+     - Row ``vps_pd_current`` of ``signoff/vps.toml`` (vdd, vdd_d and
+       iref_ps together, iref_ps from a PMOS mirror, the selects holding
+       the code with the most of them high): «PD».
+   * - DR15
+     - With vdd at 1.98 V and vdd_d at 1.62 V, a select high from the logic
+       left 0.36 V on the pfet of an inverter on vdd, and up to 45 selects
+       are high at once.
+     - high
+     - The select inverters and sign buffers inside vps run from the pin
+       vdd_d, the logic's supply.
+     - The pdown bench with vdd and vdd_d at opposite ends, both ways, at
+       ff_hot, ss_hot and ss_cold (``signoff sim
+       review/vps_pdown_crossings.toml pdown``, part of ``make
+       crossings``): «SPLIT».
+   * - DR17
+     - With pd high and the tails off, no current flowed in the loads, so
+       ps_p and ps_n rose to vdd and turned the mixer switches on ps fully
+       on.
+     - medium
+     - One pfet gated by pd feeds every load resistor of the sum and the
+       limiter, and identical nfet pulldowns hold ps_p and ps_n at vss. The
+       rows at 400 MHz are judged with them.
+     - Row ``vps_pd_output_low`` (ps at most 100 mV with pd high) and the
+       wake rows ``vps_wake_phase`` and ``vps_wake_amplitude``: «WAKE».
+   * - DR18
+     - Band ends at five corners, 20 mismatch samples and the whole circuit
+       at every corner would have taken a clean run past its time.
+     - medium
+     - The band ends and the mismatch samples step through the octant codes
+       only, mismatch is at 300 MHz only, and ``make check`` runs
+       ``signoff/vps.toml`` beside the other configurations on half of the
+       cores.
+     - The time of each configuration and the CPU-seconds of each bench in
+       the README, from the clean-clone run: «CI».
 
 Crossings
 ---------

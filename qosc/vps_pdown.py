@@ -14,11 +14,10 @@ WAKE_S = 5e-6
 CYCLES = 8
 POINTS_PER_CYCLE = 50
 
-# Time step: left to the truncation-error rule with trtol 0.05 instead of a
-# fixed 50 points a cycle, so that it grows to MAX_STEP_S in power-down and
-# in the wake, where there is no signal, and falls to about 65 points a cycle
-# in the driven stretches. The fixed step costs about 880 CPU-seconds
-# (doc/failures/vps_pdown_run_time.md).
+# Time step from the truncation-error rule (trtol 0.05), not a fixed 50
+# points a cycle, so that it grows to MAX_STEP_S in power-down and in the
+# wake, where there is no signal. The driven stretches take about 140 points
+# a cycle.
 TRTOL = 0.05
 MAX_STEP_S = 20e-9
 

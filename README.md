@@ -124,12 +124,14 @@ The source has no sequential logic. en, hi and pd are static levels. en and hi a
 
 | Pin of vps | Direction | Level | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V | supply |
-| iref_ps | input | 20 uA into the pin | bias of the 64 unit tails (30 uA each) |
-| lo_ip, lo_in, lo_qp, lo_qn | input | from the source's lo pins | AC coupled inside, high-pass corner near 1.9 MHz, about 170 fF each |
-| ps_p, ps_n | output | about 1.25 to 1.6 V common mode | phase-shifted pair, to a mixer's gates |
-| isel0 to isel31, qsel0 to qsel31 | input | CMOS | unit selects of each axis, from phase_ctrl |
-| i_neg, q_neg | input | CMOS | axis signs, from phase_ctrl |
+| vdd, vss | supply | 1.62 to 1.98 V | supply of the units, the limiter and the bias |
+| vdd_d | supply | 1.62 to 1.98 V | the logic's supply, for the select and sign inverters |
+| iref_ps | input | 20 uA into the pin | bias of the 64 unit tails (15 uA each) and the limiter |
+| pd | input | CMOS | 1 turns the phase shifter off and holds ps_p and ps_n at vss |
+| lo_ip, lo_in, lo_qp, lo_qn | input | from the source's lo pins | AC coupled and attenuated about ten times inside, at most 175 fF each |
+| ps_p, ps_n | output | limited, about 0.8 V a side | phase-shifted pair, to a mixer's gates |
+| isel0 to isel31, qsel0 to qsel31 | input | CMOS on vdd_d | unit selects of each axis, from phase_ctrl |
+| i_neg, q_neg | input | CMOS on vdd_d | axis signs, from phase_ctrl |
 
 | Port of phase_ctrl | Direction | Function |
 |---|---|---|
