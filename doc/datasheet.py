@@ -1379,6 +1379,10 @@ def vps_section(run, info, phase):
         "corner leads I and Q alike, so it shifts every code by the same angle and leaves the phase steps as they "
         "are. A limiter of five differential stages after the sum restores the amplitude, so the mixer on ps gets "
         "the same large, square-edged LO at every code, and its switches' conductance follows the sum's crossings. "
+        "Every stage is AC-coupled, so no stage's offset takes the gain of the chain. The coupling from the sum "
+        "has a corner near 140 MHz, so that the step in the sum's DC at a code change is gone before the code "
+        "settles, and the couplings between stages have time constants near 0.66 us, so that the limited wave "
+        "keeps its shape when a code step changes its area. "
         f"The row `vps_input_load` holds each input's load to the {fmt(load['max'])} fF that the source's benches "
         "carry on every lo pin (see Operating conditions).",
         "",

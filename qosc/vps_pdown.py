@@ -5,7 +5,7 @@ from pathlib import Path
 
 from qosc.measure import MIN_AMPLITUDE_V, MeasureError, clip, environment_number, mean, read_wave, tone, wrap_degrees
 from qosc.model_bench import BenchError, ngspice, transistor_header
-from qosc.vps_bench import (DRIVE_CM_V, DRIVE_V, RF_CM_V, RF_OHM, RF_PEAK_V, SOURCE_OHM, code_table,
+from qosc.vps_bench import (DRIVE_CM_V, DRIVE_V, RAMP_S, RF_CM_V, RF_OHM, RF_PEAK_V, SOURCE_OHM, code_table,
                             select_sources)
 from qosc.vps_measure import mixer_phase
 
@@ -27,11 +27,10 @@ MAX_REFERENCE_DRIFT_DB = 0.05
 MAX_CURRENT_DRIFT = 0.05
 CURRENT_FLOOR_A = 1e-9
 
-# Sequence: the drive ramps in over RAMP_S and the reference window ends
-# DRIVE_LEAD_S later, just before pd rises. pd stays high long enough for the
-# leakage to settle, and falls on a whole cycle. The drive returns DRIVE_LEAD_S
-# before the wake window ends, WAKE_S after pd falls.
-RAMP_S = 20e-9
+# Sequence: the drive ramps in over the bench's RAMP_S and the reference
+# window ends DRIVE_LEAD_S later, just before pd rises. pd stays high long
+# enough for the leakage to settle, and falls on a whole cycle. The drive
+# returns DRIVE_LEAD_S before the wake window ends, WAKE_S after pd falls.
 DRIVE_LEAD_S = 100e-9
 PD_HOLD_S = 1.5e-6
 PD_EDGE_S = 0.1e-9

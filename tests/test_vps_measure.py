@@ -10,7 +10,7 @@ import make_cases
 from conftest import ROOT
 from qosc.measure import MeasureError
 from qosc.vps_measure import cosim_figures, mixer_lag_difference, mixer_phase, read_schedule
-from test_measure import assert_refused, parse_figures, replace_field, truncate_mid_line
+from test_measure import assert_refused, drop_column, parse_figures, replace_field, truncate_mid_line
 
 CODES = [code for code, _ in make_cases.COSIM_LOADS]
 
@@ -342,14 +342,6 @@ def test_mixer_lag_difference_refuses_no_if_and_empty_window():
         mixer_lag_difference(time, {**columns, "if_ps_i": 0 * time, "if_ps_q": 0 * time}, t0, t1)
     with pytest.raises(MeasureError, match="empty window"):
         mixer_lag_difference(time, columns, t1, t0)
-
-
-def drop_column(name):
-    def damage(text):
-        rows = [line.split() for line in text.splitlines()]
-        index = rows[0].index(name)
-        return "".join(" ".join(row[:index] + row[index + 1:]) + "\n" for row in rows)
-    return damage
 
 
 @pytest.mark.parametrize("name", ["if_ps_i", "if_ps_q", "if_lo_i", "if_lo_q"])
