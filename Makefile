@@ -74,17 +74,19 @@ test:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The phase shifter's configuration runs beside the others on cores of its
-# own, because its runs are many and short while the source's end on a few
-# long ones. Its log is printed when both are done.
+# own, five of eight, because its runs are many while the source's end on a
+# few long ones. pytest runs beside both, on one more core for about a
+# minute. The logs of both are printed when all are done.
 CORES ?= $(shell nproc)
-VPS_JOBS ?= $(shell echo $$(( $(CORES) / 2 )))
+VPS_JOBS ?= $(shell echo $$(( $(CORES) * 5 / 8 )))
 OTHER_JOBS ?= $(shell echo $$(( $(CORES) - $(VPS_JOBS) )))
 
-check: tables test merged model cosim
+check: tables merged model cosim
 	mkdir -p build/signoff
 	git rev-parse --short HEAD > build/signoff/commit.txt
-	rm -f build/signoff/vps.status
+	rm -f build/signoff/vps.status build/signoff/pytest.status
 	status=0; \
+	( $(PYTHON) -m pytest -q tests > build/signoff/pytest.log 2>&1; echo $$? > build/signoff/pytest.status ) & \
 	( start=$$(date +%s); signoff run signoff/vps.toml -j $(VPS_JOBS) > build/signoff/vps.log 2>&1; \
 	  echo $$? > build/signoff/vps.status; \
 	  echo "check: signoff run signoff/vps.toml took $$(( $$(date +%s) - start )) s" >> build/signoff/vps.log ) & \
@@ -92,7 +94,8 @@ check: tables test merged model cosim
 	  start=$$(date +%s); signoff run $$config -j $(OTHER_JOBS) || status=1; \
 	  echo "check: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
-	wait; cat build/signoff/vps.log; \
+	wait; cat build/signoff/pytest.log build/signoff/vps.log; \
+	[ "$$(cat build/signoff/pytest.status 2>/dev/null)" = 0 ] || { echo "check: pytest did not pass"; status=1; }; \
 	[ "$$(cat build/signoff/vps.status 2>/dev/null)" = 0 ] || { echo "check: signoff/vps.toml did not pass"; status=1; }; \
 	$(PYTHON) -m qosc.run_times $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || status=1; \
 	echo "Pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"; \

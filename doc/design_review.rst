@@ -554,7 +554,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - The model is a fit at one drive and is used only at the drive of its
        fit. Its rows and its agreement row are judged at 150 mV, and the
        datasheet states that its figures hold at that drive. The circuit is
-       unchanged.
+       unchanged. Since R25 the sum stays linear at 1 V, the model is fitted
+       at each drive of the bench, and its rows are judged at 150 mV and
+       1 V.
      - ``signoff sim signoff/vps.toml vps --corner ss_cold,ff_hot_low_vdd,tt
        --at freq_mhz=300 --at drive_mv=800`` on 8ced96a: least amplitude
        284.7 mV (ff_hot_low_vdd), settling 0.028 deg, input load 156.9 to
@@ -586,7 +588,9 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        and on lo_i give the phase that the mixer applies.
      - Rows ``cosim_phase_error``, ``cosim_mixer_phase_error`` and
        ``cosim_amplitude`` of ``signoff/vps.toml`` at five corners:
-       «COSIM».
+       peak phase error at
+       most 0.823 deg (tt), through the mixer at most 0.864 deg (ss_cold),
+       least amplitude 782.4 mV (ff_hot_low_vdd), from ``signoff run signoff/vps.toml`` on 37d13f1.
    * - R23
      - The phase shifter was judged at 75 and 300 MHz only and with nominal
        devices, although the source covers 50 to 400 MHz and the weights
@@ -599,7 +603,12 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        AC-coupled limiter mends (``doc/failures/vps_limiter_offset_mismatch.md``).
      - Rows of ``signoff/vps.toml`` at 50, 75, 300 and 400 MHz, and
        ``vps_mismatch_mixer_phase_error`` and
-       ``vps_mismatch_amplitude_flatness``: «BAND».
+       ``vps_mismatch_amplitude_flatness``: at 50 and 400 MHz at most 1.206 deg
+       through the mixer (ss_cold, 400 MHz, 150 mV), 0.265 deg of the
+       fundamental, 0.117 dB of flatness and at least 164.2 mV
+       (ff_hot_low_vdd, 50 MHz, 150 mV). Over mismatch at most 0.431 deg
+       through the mixer (sample 11) and 0.042 dB (sample 5). Both from
+       ``signoff run signoff/vps.toml`` on 37d13f1.
    * - R24
      - The locked quadrature rows sit at 75 and 300 MHz, while at the
        bottom of the low band the transconductors run further into weak
@@ -608,7 +617,11 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - ``make mismatch`` records quad at the centre and both ends of each
        range (50, 75, 100, 200, 300 and 400 MHz) with the same 100 seeds,
        and the datasheet gives the worst over both bands with its run.
-     - ``doc/records/mismatch.csv``: «MISMATCH».
+     - ``doc/records/mismatch.csv``: the worst phase error of 600
+       samples is 0.984 deg at 50 MHz (sample 17) against 0.798 deg at
+       75 MHz, and the worst amplitude imbalance 1.41 % at 50 MHz (sample
+       100), both within the locked limits of 1.5 deg and 3 % (``make
+       mismatch`` on cd8d624).
    * - R25
      - The phase shifter was judged by the fundamental of ps. At the
        source's real drive the input pairs limited, ps became the sum of two
@@ -624,7 +637,11 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        (``doc/failures/vps_mixer_phase_limiting.md``). The model is fitted
        at each drive and its agreement row is judged at both.
      - Rows ``vps_mixer_phase_error`` and ``vps_model_agreement`` of
-       ``signoff/vps.toml`` at every corner, frequency and drive: «MIXER».
+       ``signoff/vps.toml`` at every corner, frequency and drive: at most
+       1.328 deg through the mixer at 150 mV (ff_hot_low_vdd, 300 MHz) and
+       0.925 deg at 1 V (ss_cold, 300 MHz), the fundamental at most
+       0.408 deg, the model's agreement at most 0.490 deg (ss_cold, 75 MHz,
+       1 V), from ``signoff run signoff/vps.toml`` on 37d13f1.
    * - DR14
      - With pd high the phase shifter's gate-bias divider stayed across the
        supply and drew 15 to 24 uA.
@@ -634,7 +651,8 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        by a pfet gated by pd, and the limiter's tails share that gate line.
      - Row ``vps_pd_current`` of ``signoff/vps.toml`` (vdd, vdd_d and
        iref_ps together, iref_ps from a PMOS mirror, the selects holding
-       the code with the most of them high): «PD».
+       the code with the most of them high): at most 3.48 uA (ff_hot) at the five
+       corners, from ``signoff run signoff/vps.toml`` on 37d13f1.
    * - DR15
      - With vdd at 1.98 V and vdd_d at 1.62 V, a select high from the logic
        left 0.36 V on the pfet of an inverter on vdd, and up to 45 selects
@@ -645,7 +663,8 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - The pdown bench with vdd and vdd_d at opposite ends, both ways, at
        ff_hot, ss_hot and ss_cold (``signoff sim
        review/vps_pdown_crossings.toml pdown``, part of ``make
-       crossings``): «SPLIT».
+       crossings``): at most 2.64 uA (ff_hot, vdd 1.62 V,
+       vdd_d 1.98 V) and 2.60 uA the other way round, on 92a8a16.
    * - DR17
      - With pd high and the tails off, no current flowed in the loads, so
        ps_p and ps_n rose to vdd and turned the mixer switches on ps fully
@@ -655,7 +674,10 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        limiter, and identical nfet pulldowns hold ps_p and ps_n at vss. The
        rows at 400 MHz are judged with them.
      - Row ``vps_pd_output_low`` (ps at most 100 mV with pd high) and the
-       wake rows ``vps_wake_phase`` and ``vps_wake_amplitude``: «WAKE».
+       wake rows ``vps_wake_phase`` and ``vps_wake_amplitude``: ps at most
+       0.49 mV with pd high (ff_hot), and 5 us after pd falls the phase
+       within 0.033 deg and the amplitude within 0.0073 dB of the settled
+       code at every corner, from ``signoff run signoff/vps.toml`` on 37d13f1.
    * - DR18
      - Band ends at five corners, 20 mismatch samples and the whole circuit
        at every corner would have taken a clean run past its time.
@@ -907,7 +929,10 @@ Phase shifter at the crossings
 The phase shifter's bench ran once at the six crossings and the four skewed
 corners, at 75 and 300 MHz (``signoff sim review/vps_crossings.toml vps`` on
 the circuit of a8dea24, part of ``make crossings``). Every row of
-``signoff/vps.toml`` that the bench gives held at every point.
+``signoff/vps.toml`` that the bench gives held at every point. These figures are
+from that earlier circuit, before the attenuated sum and the limiter (R25).
+The present circuit has not been run at the crossings. ``make crossings``
+runs it there, at every frequency and drive of the bench.
 
 .. list-table::
    :header-rows: 1

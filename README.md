@@ -99,7 +99,7 @@ The planted faults are caught in the same runs. `divider_gain` (the divider's to
 
 ## Open items
 
-Every row of the specification is met at every corner with every block drawn and extracted, and every row of the phase shifter and its logic is met at every corner on its schematic. `signoff/pending` lists what is not built yet: the phase shifter's layout. `make check` prints the list after the runs.
+Every row of the specification is met at every corner with every block drawn and extracted, and every row of the phase shifter and its logic is met at every corner on its schematic. `signoff/pending` lists what is not built yet: the phase shifter's layout (`vps_layout`) and the one macro of source, phase shifter and routed logic (`iq_macro`). `make check` prints the list after the runs.
 
 The crossings beyond the locked corners, the supply pushing split by block and the run below the control range (`make crossings`, `make pushing`, `make below-range`) were rerun on 488545c with every block extracted, and `doc/design_review.rst` gives their figures. Every row of tune and ldo_loop holds at the six crossings, with at least 67.3 deg (ss_hot_rc_low) and 11.08 dB (fs_cold, a skewed corner), both at vctrl 0.25 V, and the high-range top is at least 465.4 MHz (ss_hot_rc_low).
 
@@ -144,7 +144,9 @@ The source has no sequential logic. en, hi and pd are static levels. en and hi a
 
 The weight table is the pair of integers of amplitude 29.7 to 32.5 units nearest in phase to each code in the first quadrant (at most 0.185 degrees off and 0.73 dB of amplitude ripple), rotated by the quadrant. `signoff/vps.toml` judges the phase shifter on its schematic, because it is not drawn yet, and holds the logic's bench (`tb/phase_ctrl_tb.sv`, every code against a model of the table), the reset test (`tb/phase_ctrl_reset_tb.sv`, unknown outputs with load and code unknown), the stock OpenROAD flow (`flow/run_flow.sh`, sky130hd at 50 MHz, slow and fast Liberty with a 5 % derate), the phase shifter's bench (`qosc/vps_bench.py`) and the whole-circuit run (`benches/vps_cosim.spice`, source, phase shifter and logic through d_cosim in Icarus). The logic benches and the flow read the phase shifter's unit count per axis from its netlist, and fail if the logic's select width differs.
 
-The phase shifter's bench drives the four inputs with exact quadrature at 150 mV differential, the source's least amplitude, through 200 ohm, and steps through the octant codes and the codes beside each sign change (0, 1, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 49, 56 and 63), each held for 20 ns and then measured over whole cycles. The selects are those that phase_ctrl gives in Icarus for each code. The model `model/vps.va` is the weighted sum of the I and Q inputs with one unit's gain and phase per axis and sign, fitted from the four axis codes (0, 16, 32 and 48) of the same run, and gives all 64 codes. The other twelve codes compare it with the transistors. The model holds at the drive of its fit only. At 800 mV the transistors keep their phase error under 0.24 degrees, while the model departs from them by up to 0.83 degrees (R20 in `doc/design_review.rst`). At the crossings and skewed corners every row of the bench holds, with at least 179.6 mV (fs_hot) and at most 0.431 degrees (fs_cold).
+The circuit keeps the vector sum linear and restores the amplitude after it. Each lo input is attenuated about ten times by its coupling capacitor against a shunt on the gate line, so the units' pairs (lvt, 0.42 by 0.5 um at 7.5 uA a side) see at most about 100 mV with 1 V driven. The sum drives five resistively loaded limiter stages, every one AC-coupled, which give the mixer on ps the same large, square-edged LO at every code. The coupling from the sum is short (about 1.1 ns), so that the step in the sum's DC at a code change is gone before the code is measured, and those between stages are long (0.66 us), so that the limited wave keeps its shape. With pd high the tails' gate line and the gate bias are held at vss, iref_ps and the divider are cut by pfets, one pfet cuts every load, and identical nfets hold ps_p and ps_n at vss, so the mixer switches on ps are off. The select inverters and sign buffers run from vdd_d, the logic's supply. `doc/failures/vps_mixer_phase_limiting.md` and `doc/failures/vps_limiter_offset_mismatch.md` give how the circuit came to this.
+
+The phase shifter's bench drives the four inputs with exact quadrature through 200 ohm at 150 mV and at 1 V differential, the source's least and greatest amplitude, at 50, 75, 300 and 400 MHz and every corner. At 75 and 300 MHz it steps through the octant codes and the codes beside each sign change (0, 1, 8, 15, 16, 17, 24, 31, 32, 33, 40, 47, 48, 49, 56 and 63), at 50 and 400 MHz through the octant codes alone, each held for 20 ns and then measured over whole cycles. The selects are those that phase_ctrl gives in Icarus for each code. Two single-balanced passive mixers of the mixer's switches (nfet_01v8, 5 by 0.15 um) on ps each switch an RF tone at the LO frequency (0.45 V plus 100 mV, the two in quadrature, through 50 ohm into 1 kOhm loads), and the phase that the mixer applies is taken from the two IF averages of each code (`vps_mixer_phase_error`, beside the fundamental's `vps_phase_error`). Twenty fixed-seed mismatch samples at tt, 300 MHz, 150 mV through the octant codes judge the mixer's phase and the flatness again. The model `model/vps.va` is the weighted sum of the I and Q inputs with one unit's gain and phase per axis and sign, fitted from the four axis codes (0, 16, 32 and 48) of each run, and gives all 64 codes. The other codes compare it with the transistors. The pdown bench runs the phase shifter alone with pd high while the selects hold the code with the most of them high, iref_ps from a PMOS mirror, and wakes it against the same code settled before pd.
 
 Icarus's shim for d_cosim hands over at most 32 bits a port, so the wrapper `tb/phase_ctrl_cosim.sv` has one input vector and three output vectors (i_sel, q_sel and the two signs) in a fixed order (`doc/failures/cosim_port_width.md`).
 
@@ -162,7 +164,7 @@ make model       # model/qosc.va and model/vps.va compiled by OpenVAF into build
 make cosim       # the logic's wrapper for d_cosim compiled by Icarus into build/cosim/
 make check       # sizing tables, pytest, the layout, the model, signoff run on every configuration in signoff/, the pending list
 make sweeps      # the model bench at every corner and range, recorded in doc/records/sweeps.csv
-make mismatch    # quad with 100 mismatch samples at typical, recorded in doc/records/mismatch.csv
+make mismatch    # quad with 100 mismatch samples at typical, at the centre and both ends of each range, in doc/records/mismatch.csv
 make datasheet   # doc/datasheet.md and its plots, from the last make check and the two records
 make pushing     # supply pushing at every corner's 300 MHz point, split by block (review run)
 make below-range # the whole source with pd and en low at vctrl 0 to 0.2 V, every corner (review run)
