@@ -73,12 +73,12 @@ test:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The phase shifter's configuration runs beside the others on cores of its
-# own, five of eight, because its runs are many while the source's end on a
-# few long ones. pytest runs beside both, on one more core for about a
-# minute. The logs of both are printed when all are done.
+# The phase shifter's configuration runs beside the others on half of the
+# cores, because each side takes about half of the CPU time and neither can
+# use every core for all of its run. pytest runs beside both, on one more
+# core for about a minute. The logs of both are printed when all are done.
 CORES ?= $(shell nproc)
-VPS_JOBS ?= $(shell echo $$(( $(CORES) * 5 / 8 )))
+VPS_JOBS ?= $(shell echo $$(( $(CORES) / 2 )))
 OTHER_JOBS ?= $(shell echo $$(( $(CORES) - $(VPS_JOBS) )))
 
 check: tables merged model cosim

@@ -685,7 +685,8 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
      - The band ends and the mismatch samples step through the octant codes
        only, mismatch is at 300 MHz only, and ``make check`` runs
        ``signoff/vps.toml`` beside the other configurations on half of the
-       cores.
+       cores. The whole-circuit run with the planted Q-sign fault is made at
+       tt alone.
      - The time of each configuration and the CPU-seconds of each bench in
        the README, from the clean-clone run: «CI».
 

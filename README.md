@@ -42,12 +42,12 @@ The core's capacitor array sits in the middle, with integrator I's transconducto
 
 The transistor figures are from the whole circuit, loaded by the passive-mixer gates and measured by `qosc/measure.py`. Every block is simulated from its layout as Magic extracts it (capacitance only). The regulator, bias and buffers take that extraction with each transistor's parallel fingers merged into one instance (`make merged`), and the core stays finger by finger as it was signed off. The straps between blocks enter as the capacitances extracted from the macro. The model figures are from `model/qosc.va`, whose parameters the model bench fits at each corner from DC sweeps of the extracted core and of the regulator.
 
-The corner figures come from the clean-clone `.ci/run` on commit 4e6ca5c, in which every configuration ended SIGNOFF PASS, and the datasheet is made from that run. The source's benches there carry the phase shifter's input on each lo output (175 fF), which moved the source's figures little against the run on b159e50 before it: the high-range top at ss_hot by -0.4 % (427.6 against 429.3 MHz) and the power at the top of the high range by +1.2 % (11.64 against 11.50 mW). signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds every block as extracted (headers "tio_core, extracted by Magic" and "ldo, extracted by the project"), so the source column says which netlist each block was. The mismatch figures come from `make mismatch` on 02e6055, 100 samples in each range, and the tuning sweep from `make sweeps` on 9f2f402, both with the circuits of 32f4d41 and without the phase shifter's input load, which is the same on all four outputs. The source column of both records reads "extracted core", because `qosc/records.py` named only the core until after they were written, although the cells file of every run in them holds every block as extracted.
+The corner figures of the source come from the clean-clone `.ci/run` on commit 4e6ca5c, and those of the phase shifter from the clean-clone `.ci/run` on 62b439b, in which every configuration ended SIGNOFF PASS and from which the datasheet is made. The source's circuits did not change between the two. The source's benches there carry the phase shifter's input on each lo output (175 fF), which moved the source's figures little against the run on b159e50 before it: the high-range top at ss_hot by -0.4 % (427.6 against 429.3 MHz) and the power at the top of the high range by +1.2 % (11.64 against 11.50 mW). signoff prints every row of the models configuration as "met on the schematic", although the cells file of each run holds every block as extracted (headers "tio_core, extracted by Magic" and "ldo, extracted by the project"), so the source column says which netlist each block was. The mismatch figures come from `make mismatch` on cd8d624, 100 samples at the centre and both ends of each range with the same seeds, with every block extracted and the phase shifter's input load. The tuning sweep comes from `make sweeps` on 9f2f402, with the circuits of 32f4d41 and without the phase shifter's input load, which is the same on all four outputs. Its source column reads "extracted core", because `qosc/records.py` named only the core until after it was written, although the cells file of every run in it holds every block as extracted. At 50 MHz, the bottom of the low range, the transconductors run furthest into weak inversion, and the worst quadrature error over the band is 0.98 deg there against 0.80 deg at 75 MHz.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Quadrature phase error, 100 mismatch samples a range | at most 1.5 deg | 0.80 deg | tt, 75 MHz, sample 17 | extracted layout |
-| Amplitude imbalance, 100 mismatch samples a range | at most 3 % | 1.05 % | tt, 75 MHz, sample 100 | extracted layout |
+| Quadrature phase error, 100 mismatch samples at each of 50, 75, 100, 200, 300 and 400 MHz | at most 1.5 deg | 0.98 deg | tt, 50 MHz, sample 17 | extracted layout |
+| Amplitude imbalance, 100 mismatch samples at each of the same frequencies | at most 3 % | 1.41 % | tt, 50 MHz, sample 100 | extracted layout |
 | Phase error, 20 mismatch samples (the signoff row) | at most 1.5 deg | 0.80 deg | tt, 75 MHz, sample 17 | extracted layout |
 | Phase error, nominal devices, every corner | at most 1.5 deg | 0.023 deg | ff_hot, 300 MHz | extracted layout |
 | Low range, frequency at vctrl 0.25 V | at most 50 MHz | 9.8 MHz | ff_hot | extracted layout |
@@ -73,15 +73,19 @@ The corner figures come from the clean-clone `.ci/run` on commit 4e6ca5c, in whi
 | Bias mirror current error, bias alone (`bias.toml`) | at most 5 % | 4.29 % | ff_hot | extracted bias |
 | Follower gain into the mixer gates at 300 MHz, buffers alone (`lobuf.toml`) | at least 0.63 | 0.696 | ss_cold | extracted buffers |
 | Whole macro in quadrature at 300 MHz, tt (`macro.toml`) | at most 1.5 deg | 0.020 deg | tt | extracted macro |
-| Phase shifter, peak phase error at 16 codes, mean removed (`vps.toml`) | at most 2 deg | 0.338 deg | ss_cold, 300 MHz | schematic |
-| Phase shifter, amplitude from its mean at 16 codes | at most 1 dB | 0.344 dB | ss_cold, 75 MHz | schematic |
-| Phase shifter, least amplitude at the mixer gates, 150 mV driven | at least 150 mV | 168.3 mV | ff_hot_low_vdd, 300 MHz | schematic |
-| Phase shifter, phase 20 ns after a code step against the settled phase | at most 1 deg | 0.024 deg | ss_hot, 300 MHz | schematic |
-| Phase shifter, power with its bias current | at most 5 mW | 3.56 mW | tt | schematic |
-| Phase shifter, input capacitance carried by the source's benches | at most 175 fF | 170.9 fF | ss_cold, 75 MHz | schematic |
-| Phase shifter over all 64 codes, peak phase error and amplitude from its mean | at most 2 deg, 1 dB | 0.342 deg, 0.403 dB | ss_cold, 300 MHz | model |
-| Phase shifter model against transistors at 12 codes not fitted | at most 0.5 deg | 0.258 deg | ss_cold, 300 MHz | model and schematic |
-| Source, phase shifter and logic through d_cosim, four codes, phase error and least amplitude | at most 2 deg, at least 150 mV | 0.054 deg, 339.1 mV | tt | schematic phase shifter, extracted source |
+| Phase shifter, peak phase error through a passive mixer on ps, 50 to 400 MHz, 150 mV and 1 V driven (`vps.toml`) | at most 2 deg | 1.328 deg | ff_hot_low_vdd, 300 MHz, 150 mV | schematic |
+| Phase shifter, peak phase error of the fundamental of ps, mean removed | at most 2 deg | 0.408 deg | ss_hot, 300 MHz, 150 mV | schematic |
+| Phase shifter, amplitude from its mean | at most 1 dB | 0.306 dB | ff_hot_low_vdd, 75 MHz, 150 mV | schematic |
+| Phase shifter, least amplitude at the mixer gates | at least 150 mV | 164.2 mV | ff_hot_low_vdd, 50 MHz, 150 mV | schematic |
+| Phase shifter, phase 20 ns after a code step against the settled phase | at most 1 deg | 0.087 deg | ss_hot, 300 MHz, 150 mV | schematic |
+| Phase shifter, power with its bias current | at most 5 mW | 3.81 mW | tt | schematic |
+| Phase shifter, input capacitance carried by the source's benches | at most 175 fF | 167.2 fF | ss_cold | schematic |
+| Phase shifter, 20 mismatch samples at tt, 300 MHz, 150 mV, octant codes: mixer's phase error and flatness | at most 2 deg, 1 dB | 0.431 deg, 0.042 dB | samples 11 and 5 | schematic |
+| Phase shifter over all 64 codes, peak phase error and amplitude from its mean | at most 2 deg, 1 dB | 0.361 deg, 0.396 dB | ss_cold 300 MHz 1 V, ff_hot 400 MHz 150 mV | model |
+| Phase shifter model against transistors at the codes not fitted | at most 0.5 deg | 0.490 deg | ss_cold, 75 MHz, 1 V | model and schematic |
+| Phase shifter alone with pd high, vdd, vdd_d and iref_ps together (project row) | at most 5 uA | 3.48 uA | ff_hot | schematic |
+| Phase shifter 5 us after pd falls, phase through the mixer and amplitude against the settled code (project rows) | at most 1 deg, 0.5 dB | 0.033 deg, 0.0073 dB | ss_hot, ff_hot_low_vdd | schematic |
+| Source, phase shifter and logic through d_cosim at every corner, four codes, phase error of ps, through the mixer, and least amplitude | at most 2 deg, 2 deg, at least 150 mV | 0.823 deg, 0.864 deg, 782.4 mV | tt, ss_cold, ff_hot_low_vdd | schematic phase shifter, extracted source |
 | Logic: codes wrong against the table, unknown bits after reset | 0 | 0, 0 | Icarus | RTL |
 | Logic through the stock flow at 50 MHz: violations, setup and hold slack | 0, at least 0 ns | 0, 11.68 ns, 0.284 ns | slow and fast Liberty, 5 % derate | routed netlist |
 
@@ -101,7 +105,7 @@ The planted faults are caught in the same runs. `divider_gain` (the divider's to
 
 Every row of the specification is met at every corner with every block drawn and extracted, and every row of the phase shifter and its logic is met at every corner on its schematic. `signoff/pending` lists what is not built yet: the phase shifter's layout (`vps_layout`) and the one macro of source, phase shifter and routed logic (`iq_macro`). `make check` prints the list after the runs.
 
-The crossings beyond the locked corners, the supply pushing split by block and the run below the control range (`make crossings`, `make pushing`, `make below-range`) were rerun on 488545c with every block extracted, and `doc/design_review.rst` gives their figures. Every row of tune and ldo_loop holds at the six crossings, with at least 67.3 deg (ss_hot_rc_low) and 11.08 dB (fs_cold, a skewed corner), both at vctrl 0.25 V, and the high-range top is at least 465.4 MHz (ss_hot_rc_low).
+The crossings beyond the locked corners, the supply pushing split by block and the run below the control range (`make crossings`, `make pushing`, `make below-range`) were rerun on 488545c with every block extracted, and `doc/design_review.rst` gives their figures. Every row of tune and ldo_loop holds at the six crossings, with at least 67.3 deg (ss_hot_rc_low) and 11.08 dB (fs_cold, a skewed corner), both at vctrl 0.25 V, and the high-range top is at least 465.4 MHz (ss_hot_rc_low). Two parts of `make crossings` were run again since: pdown at the skewed corners, which now sizes its stretches from its own waveform (at most 4.91 uA with pd high, fs_hot, on 347e08e), and the phase shifter's power-down with vdd and vdd_d at opposite ends, both ways, at ff_hot, ss_hot and ss_cold (at most 2.64 uA, ff_hot with vdd 1.62 V and vdd_d 1.98 V, `signoff sim review/vps_pdown_crossings.toml pdown` on 92a8a16). The phase shifter's bench has not been run at the crossings on the present circuit.
 
 At the kit's skewed corners the core is not mended. At fs, 85 C it stops at vctrl 0.25 V, and at fs, -40 C it runs there with about 130 mV, so the datasheet guarantees the control range from 0.3 V at sf and fs, where both bands still lie inside it (R11 in `doc/design_review.rst`, `doc/failures/skew_fs_bottom.md`).
 
@@ -150,7 +154,7 @@ The phase shifter's bench drives the four inputs with exact quadrature through 2
 
 Icarus's shim for d_cosim hands over at most 32 bits a port, so the wrapper `tb/phase_ctrl_cosim.sv` has one input vector and three output vectors (i_sel, q_sel and the two signs) in a fixed order (`doc/failures/cosim_port_width.md`).
 
-The planted logic fault `vps_q_sign` inverts the sign of Q for codes 16 to 31. The logic's bench finds 32 codes wrong (fault `vps_q_sign_table`), and in the whole-circuit run code 22 comes out 93.7 degrees off (fault `vps_q_sign_phase`).
+The planted logic fault `vps_q_sign` inverts the sign of Q for codes 16 to 31. The logic's bench finds 32 codes wrong (fault `vps_q_sign_table`), and in the whole-circuit run at tt code 22 comes out 93.7 degrees off (fault `vps_q_sign_phase`, run at tt alone because the wrong sign is in the logic).
 
 ## Use
 
