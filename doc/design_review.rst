@@ -688,7 +688,11 @@ named, unless the extracted core is named. Since ``signoff/qosc.toml`` gives
        cores. The whole-circuit run with the planted Q-sign fault is made at
        tt alone.
      - The time of each configuration and the CPU-seconds of each bench in
-       the README, from the clean-clone run: «CI».
+       the README. Not met: the clean-clone runs on 62b439b (five cores for
+       the phase shifter, three for the others) and 1420d1a (four each) were
+       green but took 1860 s and 1749 s against 1500 s, because the whole
+       run needs about 10,400 CPU-seconds. It is listed in
+       ``signoff/pending``.
 
 Crossings
 ---------

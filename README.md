@@ -174,43 +174,48 @@ make pushing     # supply pushing at every corner's 300 MHz point, split by bloc
 make below-range # the whole source with pd and en low at vctrl 0 to 0.2 V, every corner (review run)
 ```
 
-`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from any configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
+`bash .ci/run` installs the Python packages of `requirements.txt` (numpy, pytest, gdstk and matplotlib), runs the main job `make typical` on its clean checkout and then `make check`. It fails on SIGNOFF FAIL or ERROR from any configuration. `make check` prints the wall time of each configuration and the seconds spent in each bench, summed over its runs. Every run is one ngspice thread and, but for the minute of pytest, no more runs than cores share the machine, so these are the CPU-seconds of the bench. `make review` repeats the runs recorded in `doc/design_review.rst`. The main job prints `freq_mhz`, `phase_err_deg` and `amp_mv` for each range.
 
-The times below are from `bash .ci/run` on a clean clone of commit 4e6ca5c with shared/ beside it, an empty HOME and CI=true, on 8 cores, against the clean-clone runs on 411e8c5 (before the blocks were drawn) and b159e50 (before the phase shifter). On 4e6ca5c pytest passed 181 tests and every configuration ended SIGNOFF PASS (qosc 25 of 25 rows and 3 of 3 faults, vps 17 of 17 rows and 2 of 2 faults). The phase shifter's configuration added 183 s to the run, within the 5 minutes allowed it. With the leaves extracted finger by finger the qosc configuration took 1724 s (`doc/failures/extracted_leaves_run_time.md`), and merging their fingers brought it back to 691 s.
+`make check` runs `signoff/vps.toml` beside the other configurations, each side on half of the cores (`VPS_JOBS` and `OTHER_JOBS`), and pytest beside both, so for about a minute nine runs share the eight cores.
 
-| Part | 411e8c5 | b159e50 | 4e6ca5c |
-|---|---|---|---|
-| `signoff run signoff/qosc.toml`, spec | 424 s | 455 s | 423 s |
-| `signoff run signoff/qosc.toml`, faults | 217 s | 236 s | 238 s |
-| `signoff run signoff/tio_core.toml` | 25 s | 23 s | 29 s |
-| `signoff run signoff/ldo.toml` | no configuration | 9 s | 8 s |
-| `signoff run signoff/bias.toml` | no configuration | 4 s | 3 s |
-| `signoff run signoff/lobuf.toml` | no configuration | 10 s | 8 s |
-| `signoff run signoff/macro.toml` | no configuration | 84 s | 77 s |
-| `signoff run signoff/vps.toml`, spec | no configuration | no configuration | 116 s |
-| `signoff run signoff/vps.toml`, faults | no configuration | no configuration | 66 s |
-| whole `.ci/run`, main job included | 737 s | 915 s | 1057 s |
+The times below are from `bash .ci/run` on clean clones with shared/ beside them, an empty HOME and CI=true, on 8 cores. On 62b439b and 1420d1a pytest passed 276 tests and every configuration ended SIGNOFF PASS (qosc 25 of 25 spec items and 3 of 3 faults, vps 25 of 25 spec items and 2 of 2 faults). 62b439b gave the phase shifter five cores and the others three, and 1420d1a four each. Neither run met the 25 minutes (1500 s) allowed: 1420d1a took 1749 s. The two sides then spent about 10,400 CPU-seconds between them, so eight cores need at least 1300 s for the configurations alone, with no core ever idle, and each side ends on a few long runs with cores idle (the phase shifter's whole-circuit fault run alone takes about 200 s at its end). The miss is listed in `signoff/pending`. The columns for 4e6ca5c and before ran the configurations one after another on all eight cores.
 
-| Bench | Runs | CPU-seconds on 411e8c5 | on b159e50 | on 4e6ca5c |
-|---|---|---|---|---|
-| quad | 50 | 891 | 1071 | 1059 |
-| tune | 20 | 556 | 565 | 501 |
-| model | 10 | 675 | 738 | 667 |
-| pnoise | 5 | 467 | 406 | 395 |
-| pdown | 5 | 406 | 433 | 381 |
-| ldo_loop | 10 | 22 | 23 | 26 |
-| tune, faults divider_gain and bank_polarity | 5 each | 109 and 111 | 129 and 135 | 119 and 116 |
-| model, fault divider_gain_model | 5 | 372 | 374 | 386 |
-| core (`tio_core.toml`) | 10 | 112 | 95 | 125 |
-| ldo_light (`ldo.toml`) | 10 | no bench | 17 | 16 |
-| bias_mirror (`bias.toml`) | 5 | no bench | 2 | 1 |
-| lobuf_gain (`lobuf.toml`) | 5 | no bench | 33 | 27 |
-| quad on the macro (`macro.toml`) | 1 | no bench | 79 | 73 |
-| vps, the phase shifter at every corner and frequency (`vps.toml`) | 10 | no bench | no bench | 534 |
-| cosim, the whole circuit with the logic (`vps.toml`) | 1 | no bench | no bench | 76 |
-| flow, the stock OpenROAD flow on one core (`vps.toml`) | 1 | no bench | no bench | 99 |
-| logic and reset (`vps.toml`) | 1 each | no bench | no bench | under 1 each |
-| cosim, fault vps_q_sign_phase | 1 | no bench | no bench | 59 |
+| Part | 411e8c5 | b159e50 | 4e6ca5c | 62b439b | 1420d1a |
+|---|---|---|---|---|---|
+| `signoff run signoff/qosc.toml`, spec | 424 s | 455 s | 423 s | 1207 s (3 cores) | 927 s (4 cores) |
+| `signoff run signoff/qosc.toml`, faults | 217 s | 236 s | 238 s | 415 s | 428 s |
+| `signoff run signoff/tio_core.toml` | 25 s | 23 s | 29 s | 45 s | 34 s |
+| `signoff run signoff/ldo.toml` | no configuration | 9 s | 8 s | 17 s | 12 s |
+| `signoff run signoff/bias.toml` | no configuration | 4 s | 3 s | 6 s | 4 s |
+| `signoff run signoff/lobuf.toml` | no configuration | 10 s | 8 s | 18 s | 14 s |
+| `signoff run signoff/macro.toml` | no configuration | 84 s | 77 s | 82 s | 80 s |
+| `signoff run signoff/vps.toml`, spec | no configuration | no configuration | 116 s | 1028 s (5 cores) | 1316 s (4 cores) |
+| `signoff run signoff/vps.toml`, faults | no configuration | no configuration | 66 s | 385 s | 360 s |
+| whole `.ci/run`, main job included | 737 s | 915 s | 1057 s | 1860 s | 1749 s |
+
+| Bench | Runs | CPU-seconds on 411e8c5 | on b159e50 | on 4e6ca5c | on 62b439b | on 1420d1a |
+|---|---|---|---|---|---|---|
+| quad | 50 | 891 | 1071 | 1059 | 1212 | 1260 |
+| tune | 20 | 556 | 565 | 501 | 643 | 583 |
+| model | 10 | 675 | 738 | 667 | 778 | 800 |
+| pnoise | 5 | 467 | 406 | 395 | 417 | 478 |
+| pdown | 5 | 406 | 433 | 381 | 453 | 412 |
+| ldo_loop | 10 | 22 | 23 | 26 | 24 | 27 |
+| tune, faults divider_gain and bank_polarity | 5 each | 109 and 111 | 129 and 135 | 119 and 116 | 255 and 233 | 270 and 242 |
+| model, fault divider_gain_model | 5 | 372 | 374 | 386 | 730 | 753 |
+| core (`tio_core.toml`) | 10 | 112 | 95 | 125 | 103 | 97 |
+| ldo_light (`ldo.toml`) | 10 | no bench | 17 | 16 | 28 | 20 |
+| bias_mirror (`bias.toml`) | 5 | no bench | 2 | 1 | 4 | 2 |
+| lobuf_gain (`lobuf.toml`) | 5 | no bench | 33 | 27 | 44 | 36 |
+| quad on the macro (`macro.toml`) | 1 | no bench | 79 | 73 | 77 | 75 |
+| vps, the phase shifter at every corner, frequency and drive, and 20 mismatch samples (`vps.toml`) | 60 (10 before) | no bench | no bench | 534 | 3441 | 3600 |
+| pdown of the phase shifter alone (`vps.toml`) | 5 | no bench | no bench | no bench | 474 | 480 |
+| cosim, the whole circuit with the logic (`vps.toml`) | 5 (1 before) | no bench | no bench | 76 | 1015 | 952 |
+| flow, the stock OpenROAD flow on one core (`vps.toml`) | 1 | no bench | no bench | 99 | 109 | 99 |
+| logic and reset (`vps.toml`) | 1 each | no bench | no bench | under 1 each | under 1 each | under 1 each |
+| cosim, fault vps_q_sign_phase, at tt | 1 | no bench | no bench | 59 | 200 | 190 |
+
+The CPU-seconds of each run are the span of its folder's files, and with nine runs on eight cores for the minute of pytest they are a little high. The fault vps_q_sign_phase is a project command, so `qosc/run_times.py` does not list it, and its figure is the span of its fault folder.
 
 ## Layout of the repository
 
