@@ -1406,8 +1406,11 @@ def vps_section(run, info, phase):
         "",
         "### Characteristics",
         "",
-        f"Min and max are taken over every corner at {freqs} MHz, each with {drives} driven (the source's least "
-        f"and greatest amplitude), from {made}. " + mismatch_text(phase["mismatch"]) +
+        f"Min and max are taken over every corner at {freqs} MHz, each driven by an exact sinusoidal quadrature "
+        f"pair at {drives} (the source's least and greatest amplitude), from {made}. "
+        "The source's outputs carry a third harmonic, which turns against the fundamental in the sum, so the "
+        "crossings of ps move with a period of 16 codes. Fed by the source, the phase shifter fails the 2 deg "
+        "rows at some codes at tt and ss_cold. " + mismatch_text(phase["mismatch"]) +
         "Rows held at tt alone are judged once, or at the typical corner, each for the reason given in "
         "`signoff/vps.toml`. The phase shifter drives the gates of a passive mixer, whose phase is that of its "
         "switches' conductance rather than the fundamental of ps, so the bench gives both. The fundamental is the "
@@ -1452,7 +1455,8 @@ def vps_section(run, info, phase):
         f"mixers sit on ps and on lo_i. The logic loads codes {spoken(phase['cosim_codes'])} in one transient at "
         f"each of {spoken(cosim_corners)}, and `qosc/vps_measure.py` measures at the end of each code's window the "
         "lag of ps behind I, the lag of ps behind lo_i as the mixers apply it and the differential peak amplitude "
-        "of ps. "
+        "of ps. Codes 5, 22, 39 and 56 lie within a quarter of that 16-code period. At other codes the error "
+        "fails 2 deg at tt and ss_cold. "
         f"The figures are from the `post.log` of each corner's cosim folder in {made}.",
         "",
         markdown_table(["Figure", "Unit", *cosim_corners], figure_rows(cosim, COSIM_FIGURES)),

@@ -85,7 +85,7 @@ The corner figures of the source come from the clean-clone `.ci/run` on commit 4
 | Phase shifter model against transistors at the codes not fitted | at most 0.5 deg | 0.490 deg | ss_cold, 75 MHz, 1 V | model and schematic |
 | Phase shifter alone with pd high, vdd, vdd_d and iref_ps together (project row) | at most 5 uA | 3.48 uA | ff_hot | schematic |
 | Phase shifter 5 us after pd falls, phase through the mixer and amplitude against the settled code (project rows) | at most 1 deg, 0.5 dB | 0.033 deg, 0.0073 dB | ss_hot, ff_hot_low_vdd | schematic |
-| Source, phase shifter and logic through d_cosim at every corner, four codes, phase error of ps, through the mixer, and least amplitude | at most 2 deg, 2 deg, at least 150 mV | 0.823 deg, 0.864 deg, 782.4 mV | tt, ss_cold, ff_hot_low_vdd | schematic phase shifter, extracted source |
+| Source, phase shifter and logic through d_cosim at every corner, four codes (5, 22, 39 and 56; other codes fail 2 deg at tt and ss_cold), phase error of ps, through the mixer, and least amplitude | at most 2 deg, 2 deg, at least 150 mV | 0.823 deg, 0.864 deg, 782.4 mV | tt, ss_cold, ff_hot_low_vdd | schematic phase shifter, extracted source |
 | Logic: codes wrong against the table, unknown bits after reset | 0 | 0, 0 | Icarus | RTL |
 | Logic through the stock flow at 50 MHz: violations, setup and hold slack | 0, at least 0 ns | 0, 11.68 ns, 0.284 ns | slow and fast Liberty, 5 % derate | routed netlist |
 
@@ -103,7 +103,7 @@ The planted faults are caught in the same runs. `divider_gain` (the divider's to
 
 ## Open items
 
-Every row of the specification is met at every corner with every block drawn and extracted, and every row of the phase shifter and its logic is met at every corner on its schematic. `signoff/pending` lists what is not built yet: the phase shifter's layout (`vps_layout`) and the one macro of source, phase shifter and routed logic (`iq_macro`). `make check` prints the list after the runs.
+Every row of the specification is met at every corner with every block drawn and extracted, and every row of the phase shifter and its logic is met at every corner on its schematic with a sinusoidal drive. Fed by the source it fails 2 deg at some codes (see the datasheet). `signoff/pending` lists what is not built yet: the phase shifter's layout (`vps_layout`) and the one macro of source, phase shifter and routed logic (`iq_macro`). `make check` prints the list after the runs.
 
 The crossings beyond the locked corners, the supply pushing split by block and the run below the control range (`make crossings`, `make pushing`, `make below-range`) were rerun on 488545c with every block extracted, and `doc/design_review.rst` gives their figures. Every row of tune and ldo_loop holds at the six crossings, with at least 67.3 deg (ss_hot_rc_low) and 11.08 dB (fs_cold, a skewed corner), both at vctrl 0.25 V, and the high-range top is at least 465.4 MHz (ss_hot_rc_low). Two parts of `make crossings` were run again since: pdown at the skewed corners, which now sizes its stretches from its own waveform (at most 4.91 uA with pd high, fs_hot, on 347e08e), and the phase shifter's power-down with vdd and vdd_d at opposite ends, both ways, at ff_hot, ss_hot and ss_cold (at most 2.64 uA, ff_hot with vdd 1.62 V and vdd_d 1.98 V, `signoff sim review/vps_pdown_crossings.toml pdown` on 92a8a16). The phase shifter's bench has not been run at the crossings on the present circuit.
 
