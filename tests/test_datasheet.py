@@ -443,7 +443,7 @@ def test_datasheet_from_small_runs(tmp_path):
     assert "Each axis has 32 units." in section
     assert "| isel0 to isel31 | input |" in section and "| vdd_d | supply |" in section and "| pd | input |" in section
     assert "| code | input | 6 | phase code, theta = code * 5.625 deg |" in section
-    assert "every corner at 50, 75, 300 and 400 MHz, each with 150 mV and 1 V driven" in section
+    assert "every corner at 50, 75, 300 and 400 MHz, each driven by an exact sinusoidal quadrature pair at 150 mV and 1 V" in section
     assert "The mismatch rows take 20 fixed-seed samples through the octant codes at tt, 300 MHz and 150 mV" in section
     assert "| Icarus | vps logic |" in table["logic_table"]
     assert "| at least 0 | ns | 12.5 | 12.5 | 12.5 | tt | met | stock flow | vps flow |" in table["setup_slack"]
